@@ -34,21 +34,102 @@ xqd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Branch resistors
-* R_A and R_A' carry I = VT ln 8 / R1 each, and set the PTAT gain R_A/R1 near 9.9
-xra VO A VSS sky130_fd_pr__res_high_po w=2 l=655
-xrap VO B VSS sky130_fd_pr__res_high_po w=2 l=655
+* Branch resistors, w = 1.41 um segments in series
+* R_A and R_A' carry I = VT ln 8 / R1 each, and set the PTAT gain R_A/R1 near 9.5
+xra_1 VO ra_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95 $ 20 segments of 5.11 kohm; the length sets the zero-TC point near 40 C
+xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_5 ra_4 ra_5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_6 ra_5 ra_6 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_7 ra_6 ra_7 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_8 ra_7 ra_8 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_9 ra_8 ra_9 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_10 ra_9 ra_10 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_11 ra_10 ra_11 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_12 ra_11 ra_12 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_14 ra_13 ra_14 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_15 ra_14 ra_15 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_16 ra_15 ra_16 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_17 ra_16 ra_17 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_18 ra_17 ra_18 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_19 ra_18 ra_19 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xra_20 ra_19 A VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_1 VO rap_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95 $ matches R_A segment for segment
+xrap_2 rap_1 rap_2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_3 rap_2 rap_3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_4 rap_3 rap_4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_5 rap_4 rap_5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_6 rap_5 rap_6 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_7 rap_6 rap_7 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_8 rap_7 rap_8 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_9 rap_8 rap_9 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_10 rap_9 rap_10 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_11 rap_10 rap_11 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_12 rap_11 rap_12 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_13 rap_12 rap_13 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_14 rap_13 rap_14 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_15 rap_14 rap_15 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_16 rap_15 rap_16 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_17 rap_16 rap_17 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_18 rap_17 rap_18 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_19 rap_18 rap_19 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrap_20 rap_19 B VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+
 * R1 sets 5 uA a branch at 27 C
-xr1 B E2 VSS sky130_fd_pr__res_high_po w=2 l=64.9
-* R_B, shared base resistor, gives a base-current curvature term of about 45 mV at 27 C
-xrb base VSS VSS sky130_fd_pr__res_high_po w=2 l=414
+xr1_1 B r1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.1 $ 2 segments of 5.38 kohm
+xr1_2 r1_1 E2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.1
+
+* R_B, shared base resistor, gives a base-current curvature term of about 10 mV at 27 C
+xrb_1 base rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=21.0 $ 3 segments, 15.4 kohm; twice the term at the weakest beta (sf) stays inside the VREF limit
+xrb_2 rb_1 rb_2 VSS sky130_fd_pr__res_high_po w=1.41 l=21.0
+xrb_3 rb_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.0
 
 * Output divider and VREF filter
-* R7/R8 take VREF from VO at about 0.92, drawing 4 uA
-xr7 VO tap VSS sky130_fd_pr__res_high_po w=2 l=163.5
-xr8 tap VSS VSS sky130_fd_pr__res_high_po w=2 l=1838
+* R7/R8 take VREF from VO at about 0.958, drawing 4 uA
+xr7_1 VO r7_1 VSS sky130_fd_pr__res_high_po w=1.41 l=27.5 $ 2 segments, 13.2 kohm; sets VREF at 27 C, about 3 mV low at tt
+xr7_2 r7_1 tap VSS sky130_fd_pr__res_high_po w=1.41 l=27.5
+xr8_1 tap r8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6 $ 28 segments, 302 kohm
+xr8_2 r8_1 r8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_3 r8_2 r8_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_4 r8_3 r8_4 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_5 r8_4 r8_5 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_6 r8_5 r8_6 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_7 r8_6 r8_7 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_8 r8_7 r8_8 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_9 r8_8 r8_9 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_10 r8_9 r8_10 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_11 r8_10 r8_11 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_12 r8_11 r8_12 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_13 r8_12 r8_13 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_14 r8_13 r8_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_15 r8_14 r8_15 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_16 r8_15 r8_16 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_17 r8_16 r8_17 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_18 r8_17 r8_18 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_19 r8_18 r8_19 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_20 r8_19 r8_20 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_21 r8_20 r8_21 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_22 r8_21 r8_22 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_23 r8_22 r8_23 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_24 r8_23 r8_24 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_25 r8_24 r8_25 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_26 r8_25 r8_26 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_27 r8_26 r8_27 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xr8_28 r8_27 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+
 * R_F with C_F and a 10 pF load is a 3 us filter; VREF loads are gates only, so the drop stays below 1 mV at 10 nA
-xrf tap VREF VSS sky130_fd_pr__res_high_po w=1 l=307
+xrf_1 tap rf_1 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0 $ 10 segments, 102 kohm
+xrf_2 rf_1 rf_2 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_3 rf_2 rf_3 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_4 rf_3 rf_4 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_5 rf_4 rf_5 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_6 rf_5 rf_6 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_7 rf_6 rf_7 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_8 rf_7 rf_8 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_9 rf_8 rf_9 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrf_10 rf_9 VREF VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
 xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Amplifier input pair, common-centroid, well on TAIL
@@ -65,13 +146,5 @@ xmb3 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 p
 xmb4 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
 xmb5 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
 xmb6 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-
-* Estimated wire loads
-cwvo VO VSS 20f
-cwa A VSS 15f
-cwb B VSS 15f
-cwbase base VSS 10f
-cwtap tap VSS 10f
-cwtail TAIL VSS 10f
 
 .ends mysbend_core

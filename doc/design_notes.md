@@ -58,14 +58,34 @@ breaks the converter at VP, which both paths pass, and reads 69 to 78 degrees.
 analysis belongs to that analysis's plot, and the next analysis hides it. Fix: the benches name
 the plot (`op1.v(vref)`).
 
+**VREF followed the PNP's beta at the skewed sections.** With the 45 mV base-current term,
+`signoff sim signoff/mysbend_skew.toml vref --corner sf` read 1.2400 V and the same at fs read
+1.1841 V, and tc read 47.7 and 37.9 ppm/C there. In the kit's combined models the PNP's BF scales
+with sw_nw_rs_mult^0.95, so beta is 0.44 times its typical value at sf and 1.84 times at fs, and the
+term read 91 mV at sf. Fix: the term is sized from the weakest beta. The table gives each attempt,
+with `signoff sim signoff/mysbend.toml BENCH --corner C` (and mysbend_skew.toml for sf and fs) on the
+schematic, the first two in a scratch copy with that change.
+
+| Attempt | Change | VREF at 27 C, tt / ss / ff / sf / fs (V) | tc (ppm/C), tt / ss / ff / sf / fs |
+|---|---|---|---|
+| 1 | R_B cut to 15.4 kohm (term 10 mV), every core resistor moved to w = 1.41 um segments, R_A/R1 kept at 9.96 | 1.2240 / 1.2233 / 1.2250 / 1.2313 / 1.2215 | 69.1 / 70.4 / 69.3 / 56.7 / 79.2 |
+| 2 | R_A/R1 cut to 9.40 | 1.1948 / 1.1940 / 1.1958 / 1.2021 / 1.1923 | 26.8 / 26.3 / 26.3 / 36.0 / 21.0 |
+| 3 | R_A/R1 set to 9.51, divider R7 raised to 13.2 kohm to place tt 3 mV low | 1.1978 / 1.1970 / 1.1988 / 1.2051 / 1.1952 | 21.1 / 22.1 / 20.8 / 25.9 / 26.3 |
+
+The first attempt kept too much PTAT, because the smaller term no longer pulls VO down with
+temperature, so VREF rose by 14 mV from -40 C to 125 C. The second put the top of the bow at 25 C.
+The third meets every row of both configurations at all five corners. The term reads 10.2 mV at tt,
+23.7 mV at sf (-40 C) and 4.7 mV at fs (125 C) as v(xcore.base). The zero-TC VO is now 1.250 V, so
+the divider is 0.958. Start-up with a 4-sigma offset at ff, -40 C still reads 23.1 us and 22.7 us.
+The cost is the curvature that the term cancelled, so the stretch row tc_typical moved from 14.8 to
+21.1 ppm/C.
+
 ## Seen, not yet mended
 
-- With the kit's sf and fs sections, VREF at 27 C reads 1.238 V and 1.183 V (runs by hand at
-  3.0 V). The amplifier stays balanced there, and V(A) itself moves by +44 mV and -18 mV, so the
-  shift comes from the PNP's own corner in those sections. These corners are not among the
-  specification's, and the crossings are still to be run.
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
-  is held, IREF runs near three times its value. It settles within 2 us of release.
-- The stretch row tc_typical reads 14.8 ppm/C at tt against 12. A larger R_B with a matching R_A
-  did not lower it (16.2 ppm/C with R_B 16% larger), so the remaining bow does not come from VEB's
-  curvature alone.
+  is held, IREF runs near twice its value (19.7 uA at 14 us in the whole bench at tt). It settles
+  within 2 us of release.
+- The stretch row tc_typical reads 21.1 ppm/C at tt against 12. With the 45 mV term it read
+  14.8 ppm/C, and a larger R_B with a matching R_A did not lower it further (16.2 ppm/C with R_B 16%
+  larger). A larger term is ruled out by the skewed sections, so the row needs a curvature
+  correction that does not depend on beta.
