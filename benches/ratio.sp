@@ -3,12 +3,15 @@ Mysbend range ratio of IREF
 .include ../cells/mysbend.spice
 .include loads.spice
 .param vdd=3.0
+.param range_drop=0
 
 * Supply, RANGE and loads
 vsupply VDD 0 {vdd}
 vload VLOAD 0 {vdd}
 vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
+vrange_high range_high 0 {vdd - range_drop}
+rrange_high range_high 0 1meg
 xdut VDD 0 RANGE VREF IREF_OUT mysbend
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
@@ -16,10 +19,10 @@ xload VLOAD 0 VREF IREF bench_loads cload=10p
 .control
 save v(vref) i(viref)
 
-* Low range, then high range with RANGE at the supply
+* Low range, then high range with RANGE at its high level
 op
-let supply = @vsupply[dc]
-alter vrange dc = $&supply
+let high_level = @vrange_high[dc]
+alter vrange dc = $&high_level
 op
 
 * Take both ranges from their own plots

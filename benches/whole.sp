@@ -3,6 +3,7 @@ Mysbend whole circuit through power-up and RANGE edges
 .include ../cells/mysbend.spice
 .include loads.spice
 .param vdd=3.0
+.param range_drop=0
 
 * Gear integration, because the trapezoidal rule rings on the IREF mirror
 .option method=gear
@@ -10,7 +11,7 @@ Mysbend whole circuit through power-up and RANGE edges
 * Supply ramp, RANGE edges at 150 us and 300 us, loads
 vsupply VDD 0 pwl(0 0 10u {vdd})
 vload VLOAD 0 {vdd}
-vrange RANGE_IN 0 pwl(0 0 150u 0 150.005u {vdd} 300u {vdd} 300.005u 0)
+vrange RANGE_IN 0 pwl(0 0 150u 0 150.005u {vdd - range_drop} 300u {vdd - range_drop} 300.005u 0)
 rrange RANGE_IN RANGE 1k
 xdut VDD 0 RANGE VREF IREF_OUT mysbend
 viref IREF_OUT IREF 0
