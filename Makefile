@@ -5,18 +5,34 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ tc test check pending
+.PHONY: typ tc test check pending gds layout crossings
 
 # Whole circuit at typical, both ranges
-typ:
+typ: gds
 	signoff sim $(CONFIG) whole --corner tt
 
 # VREF over temperature at one corner
-tc:
+tc: gds
 	signoff sim $(CONFIG) tc --corner $(CORNER)
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
+
+# Drawn core alone
+gds:
+	$(PYTHON) layout/mysbend_core.py
+
+# Drawn core with its DRC, LVS and extraction, and its picture
+layout: gds
+	signoff run signoff/mysbend_core.toml --only drc,lvs,pex
+	$(PYTHON) layout/render.py build/layout/mysbend_core.gds doc/layout.png
+
+# Each bench once at the crossings, outside CI; the record is written whatever the verdict
+crossings: gds
+	@status=0; \
+	signoff run crossings/mysbend_crossings.toml || status=$$?; \
+	$(PYTHON) crossings/record.py || status=1; \
+	exit $$status
 
 # Tests, then sign-off of every configuration, then the open items
 check: test

@@ -2,7 +2,7 @@
 
 .subckt mysbend_core VO VREF TAIL DP DN VSS
 
-* Q1, centre unit of the 3 x 3 array
+* Q1, centre unit of the 5 x 5 array
 * W3p40 units; a W0p68 unit is estimated at about 4 mV of VREF mismatch sigma
 xq1 VSS base A sky130_fd_pr__pnp_05v5_W3p40L3p40
 
@@ -132,19 +132,36 @@ xrf_9 rf_8 rf_9 VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
 xrf_10 rf_9 VREF VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
 xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
+* Dummy segments at the ends of both resistor rows, shorted to VSS
+xrd_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
+xrd_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.0
+xrd_3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
+xrd_4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=27.5
+
 * Amplifier input pair, common-centroid, well on TAIL
 * six 20/20 fingers a side, against four, took the VREF mismatch sigma from 7.5 to 5.9 mV; the pair stays in weak inversion
-xma1 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xma2 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xma3 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xma4 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xma5 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xma6 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb1 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb2 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb3 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb4 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb5 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
-xmb6 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=12 as=12 pd=41.2 ps=41.2
+xma1 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xma2 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xma3 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xma4 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xma5 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xma6 DP A TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb1 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb2 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb3 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb4 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb5 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+xmb6 DN B TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=8 pd=20.8 ps=20.8
+
+* Dummy fingers at the row ends, gate and source on TAIL
+* Four of them share a drain with the pair's end fingers
+xmd1 DN TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=10 pd=20.8 ps=41
+xmd2 DP TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=10 pd=20.8 ps=41
+xmd3 DP TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=10 pd=20.8 ps=41
+xmd4 DN TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=8 as=10 pd=20.8 ps=41
+xmd5 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=8 pd=41 ps=20.8
+xmd6 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=8 pd=41 ps=20.8
+xmd7 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=8 pd=41 ps=20.8
+xmd8 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=8 pd=41 ps=20.8
 
 .ends mysbend_core

@@ -71,8 +71,10 @@ def main():
         figures = found.get(row["name"], {})
         cells = [figure(figures[name]) if name in figures else absent(row, name) for name in names]
         lines.append(f"| {row['name']} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
-    netlists = sorted({figures["netlist"] for figures in found.values()})
-    lines += ["", f"Netlist of the core in this run: {', '.join(netlists)}.", "",
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    notes = [note for note in report["checks"]["spec"]["notes"] if "simulated from" in note]
+    lines += ["", f"Cells simulated from the extraction of their layout: {', '.join(drawn) or 'none'}. "
+              f"signoff's note on the others: {'; '.join(notes) or 'none'}.", "",
               "## Sign-off table of the run", "",
               "The table below is signoff's own, over the crossings and the locked corners tt, ss and ff together.", ""]
     lines += (RUN / "spec" / "table.md").read_text().strip().splitlines()

@@ -21,17 +21,18 @@ the table of results in the README.
      - A base-current term of 15 to 25 mV cancels little curvature, and a larger term moves VREF
        at 27 C with the beta spread of the corners.
      - Serious
-     - R_B is sized for a base-current term of about 45 mV (R_B near 67 kohm), set from the
-       limit of VREF at 27 C first, with the temperature coefficient second.
-     - Benches vref and tc at tt, ss and ff. The crossings (ss with res low, ff with res high)
-       are not run yet and stay on the pending list.
+     - R_B was first sized for a term of about 45 mV. After finding 11 it is 15.4 kohm, a term of
+       about 10 mV, set from the limit of VREF at 27 C at the weakest beta.
+     - Benches vref and tc at all five corners, and the crossings ss_res_low and ff_res_high in
+       ``doc/crossings.md``.
    * - 2
      - At ss, res low, -40 C, R_U is 0.83 of its typical value, so IREF is 21% high before any
        other error.
      - Serious
      - The every-corner IREF limit is 25%. A PTAT share that flattens IREF is kept out of this
        design.
-     - Bench whole at tt, ss and ff. The crossings are not run yet.
+     - Bench whole at all five corners, and the crossings in ``doc/crossings.md`` (21.2% at
+       ss_res_low).
    * - 3
      - A start-up figure taken against the last sample of its own run passes a circuit that
        hangs at 1.10 V.
@@ -86,8 +87,8 @@ the table of results in the README.
      - Minor
      - Full-swing VDD/VSS inverters drive transmission gates on the switched cascode gates, and
        a PMOS pulls each gate to VDD when its unit is off.
-     - Benches ratio and whole at ff, 125 C. The run with RANGE high at VDD - 0.3 V is not made
-       yet.
+     - Benches ratio and whole at ff, 125 C, and the crossing rows range_ratio_weak_high and
+       function_weak_high, which drive RANGE high to VDD - 0.3 V at ff and at the fast crossings.
    * - R1
      - With fast NMOS at -40 C a detector released at one threshold (about 0.62 V) leaves the core
        nearly off, so an adverse amplifier offset can hold VO low.
@@ -101,9 +102,11 @@ the table of results in the README.
      - Rows required on the extracted core are measured on the schematic, so a layout error of a
        few tenths of a mV at the amplifier input would go unseen.
      - Serious
-     - The core is not drawn yet. The drawn core will get a configuration of kind analog of its
-       own, and the vref, tc and psrr rows will run with the extracted core in the whole circuit.
-     - Not built yet, on the pending list.
+     - The core is drawn, with a configuration of kind analog of its own, and every row of
+       ``signoff/mysbend.toml`` and ``signoff/mysbend_skew.toml`` runs with the extracted core in
+       the whole circuit.
+     - DRC, LVS and row core_vref_27c of ``signoff/mysbend_core.toml``, and the layout key of
+       mysbend_core in both whole-circuit configurations.
    * - R3
      - The range ratio is checked only with identical mirror units, so mismatch can break the 3%
        limit unseen.
@@ -111,3 +114,72 @@ the table of results in the README.
      - Each mirror unit is one 120/6 PMOS with a 40/1 cascode, for a ratio sigma budget of 0.8%
        or less.
      - Row range_ratio_mismatch of the project's own configuration, 50 fixed-seed samples.
+
+Second review
+-------------
+
+The first cut was run at the kit's skewed sections and at the crossings, and the revised plan was
+read again by a reviewer who had no part in it. Findings 11 to 15 are serious, 16 to 18 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - In the kit's combined models the PNP's beta scales by 0.44 at sf and 1.84 at fs, so the
+       45 mV base-current term read 91 mV at sf. VREF at 27 C was 1.2400 V at sf and 1.1841 V at
+       fs, with 47.7 and 37.9 ppm/C.
+     - Serious
+     - The sf and fs sections are corners of their own. R_B is cut to 15.4 kohm for a term of
+       about 10 mV, R_A/R1 is set to 9.51 and tt is placed about 3 mV low. The three attempts are
+       in the design notes.
+     - ``signoff/mysbend_skew.toml`` at sf and fs, every row.
+   * - 12
+     - With the core drawn, a Q2 slip in the core's schematic alone moves no figure, because the
+       benches simulate the extraction of the unchanged layout.
+     - Serious
+     - The Q2 fault that must move VREF opens the unit's emitter in both the schematic and the
+       layout script and rebuilds the layout with ``make gds``. The model's block benches take the
+       core from the netlist that signoff gives them.
+     - Not built yet (it comes with the model), on the pending list as model_fault.
+   * - 13
+     - A bench of the core alone that only drives VO does not use the corner's supply.
+     - Serious
+     - The core bench feeds TAIL from the supply through a kit PMOS like the amplifier's tail,
+       and loads DP and DN with an NMOS mirror.
+     - Row core_vref_27c of ``signoff/mysbend_core.toml``.
+   * - 14
+     - A layout fault whose build runs LVS fails its own build, which counts as no catch.
+     - Serious
+     - ``make gds`` runs the layout script alone and is the build of the layout fault.
+       ``make layout`` calls it first.
+     - The layout fault of ``signoff/mysbend_core.toml``, which must fail lvs.
+   * - 15
+     - With a 10 mV term the zero-TC VO is near 1.25 V, so the first cut's divider of 0.918 would
+       put VREF near 1.147 V, below the 1.15 V guard of the DC benches.
+     - Serious
+     - The divider moves to 0.958 (R7 13.2 kohm, R8 302 kohm). The detector still releases at
+       least 0.15 V above VEB.
+     - Benches vref and tc at all five corners, and row startup_offset.
+   * - 16
+     - The sigma budget assumed four input fingers a side, where the first cut needs six.
+     - Minor
+     - The budget and the layout both have six 20/20 fingers a side.
+     - LVS of ``signoff/mysbend_core.toml`` and row vref_sigma.
+   * - 17
+     - In this kit's 5 V devices sf makes the PMOS slow, so PMOS headroom is worst at sf, 2.7 V,
+       -40 C.
+     - Minor
+     - None needed. The converter's tail keeps 0.29 V there (0.34 V at ss) and the amplifier's
+       tail 0.57 V.
+     - Every row of ``signoff/mysbend_skew.toml`` at sf, the converter loop among them.
+   * - 18
+     - The plan's beta line first used the process multipliers 0.42 and 1.9 as beta scales.
+     - Minor
+     - The budget uses their 0.95th power, 0.44 and 1.84.
+     - Benches vref and tc at sf and fs.

@@ -80,6 +80,17 @@ the divider is 0.958. Start-up with a 4-sigma offset at ff, -40 C still reads 23
 The cost is the curvature that the term cancelled, so the stretch row tc_typical moved from 14.8 to
 21.1 ppm/C.
 
+**The first drawn core failed DRC and LVS at the filter capacitor.** `signoff run
+signoff/mysbend_core.toml --only drc,lvs` found the met3 area and met4 spacing rules broken at the
+via stack beside the MIM plate, and LVS found the plate's top electrode on a net of its own rather
+than VREF. Fix: the top plate's met4 runs out to the bus channel as one 0.5 um wire and drops to the
+VREF bus through one via3 and one via2.
+
+**The pair's dummy fingers could not all sit on TAIL.** An exact common centroid with shared
+diffusion leaves the drain of each row's end finger on the outer side, so four of the eight dummy
+fingers share that drain (two on DP, two on DN) with gate and source on TAIL. They are off and load
+both sides equally. The other four have every terminal on TAIL, and LVS drops them as shorted.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
