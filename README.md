@@ -24,12 +24,21 @@ capacitor cap_mim_m3_1.
 The core is a 1:8 pair of pnp_05v5 units with exponential curvature compensation. The amplifier
 holds the emitter nodes A and B equal, so I = VT ln 8 / R1 flows in each branch and
 VO = VEB1 + R_B 2I/beta(T) + (R_A/R1) VT ln 8. The base resistor R_B injects the beta(T)-dependent
-base current, about 45 mV at 27 C, whose convex shape cancels part of the concave T ln T term of
-VEB. VREF is a divider tap of VO (about 0.92) behind a 3 us RC filter. The converter forces VREF
-across R_U (about 120 kohm), so its unit current is VREF / R_U = 10 uA, and every bias current of
-the IP is a copy of that unit from the gate line VP. The start-up pulls VP and G2 low with a few uA
-until VO passes 0.75 V to 1.13 V (depending on corner and temperature), and then draws only its
-starved pull-up current.
+base current, about 10 mV at 27 C, whose convex shape cancels part of the concave T ln T term of
+VEB. The term is kept that small because beta spreads from 0.44 to 1.84 times its typical value
+over the kit's process sections, and VREF at 27 C moves with it. VREF is a divider tap of VO
+(about 0.958, with VO near 1.250 V) behind a 3 us RC filter. The converter forces VREF across R_U
+(about 120 kohm), so its unit current is VREF / R_U = 10 uA, and every bias current of the IP is a
+copy of that unit from the gate line VP. The start-up pulls VP and G2 low with a few uA until VO
+passes 0.75 V to 1.13 V (depending on corner and temperature), and then draws only its starved
+pull-up current.
+
+The core is drawn (`layout/mysbend_core.py`, 343 um x 100 um). Its 5 x 5 PNP array has Q1 in the
+centre, Q2's eight units around it and a ring of 16 dummies. R_A and R_A' are interleaved on one
+centroid in a row of w = 1.41 um segments, the input pair is a common-centroid array of six 20/20
+fingers a side with dummy fingers, and C_F is one 100 um MIM plate.
+
+![Drawn core](doc/layout.png)
 
 ## Ports
 
@@ -43,34 +52,49 @@ starved pull-up current.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mysbend.toml` on the schematic netlists of the
-four blocks, with estimated wire loads. The core is not drawn yet, so no figure is extracted. The
-corners are tt (3.0 V, 27 C), ss (2.7 V, -40 C, res and cap high) and ff (3.6 V, 125 C, res and cap
-low). Rows with a temperature of their own run at that temperature at each corner.
+Every figure below comes from the CI run of `signoff run` on signoff/mysbend.toml (tt, ss, ff) and
+signoff/mysbend_skew.toml (sf, fs), in a clean clone. In those runs the core is simulated from the
+extraction of its layout, and the amplifier, start-up and converter from their schematics with
+estimated wire loads. signoff labels such a mixed run "on the schematic". The corners are tt
+(3.0 V, 27 C), ss (2.7 V, -40 C, res and cap high), ff (3.6 V, 125 C, res and cap low), sf (2.7 V,
+-40 C, res high) and fs (2.7 V, 125 C, res low). Rows with a temperature of their own run at that
+temperature at each corner.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| VREF at 27 C | 1.185 V to 1.215 V | 1.2000 V | 1.1934 V | 1.2070 V | vref |
-| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 5.9 mV | | | vref |
-| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 14.8 | 21.5 | 14.4 | tc |
-| Temperature coefficient at typical (stretch) | at most 12 ppm/C | 14.8, missed | | | tc |
-| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 84.4 dB | 88.7 dB | 77.3 dB | psrr |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 63.5 dB | | | psrr |
-| Range ratio at -40 C, 27 C and 125 C | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9999 | ratio |
-| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.42% | | | ratio |
-| IREF error at typical | at most 3% | 0.03% | | | whole |
-| IREF error at every corner | at most 25% | 0.03% | 9.4% | 9.8% | whole |
-| Supply current without IREF, both ranges | at most 80 uA | 45.8 uA | | | whole |
-| Start-up time into 1% | at most 60 us | 32.8 us | 36.9 us | 27.9 us | startup |
-| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 24.8 us | startup_offset |
-| Bandgap loop phase margin | at least 45 deg | 82.1 deg | 83.6 deg | 79.7 deg | loop |
-| Converter loop phase margin | at least 45 deg | 72.8 deg | 69.6 deg | 76.3 deg | loop |
-| Model against the transistors | at most 2 mV | not built | | | model |
+| Row | Limit | tt | ss | ff | sf | fs | Bench |
+|---|---|---|---|---|---|---|---|
+| VREF at 27 C | 1.185 V to 1.215 V | 1.1978 V | 1.1970 V | 1.1988 V | 1.2051 V | 1.1952 V | vref |
+| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 7.0 mV | | | | | vref |
+| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 21.1 | 22.1 | 20.8 | 25.9 | 26.3 | tc |
+| Temperature coefficient at typical (stretch) | at most 12 ppm/C | 21.1, missed | | | | | tc |
+| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 84.8 dB | 89.3 dB | 77.6 dB | 88.7 dB | 78.1 dB | psrr |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 62.8 dB | | | | | psrr |
+| Range ratio at -40 C, 27 C and 125 C | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9999 | 3.9998 | 3.9998 | ratio |
+| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.47% | | | | | ratio |
+| IREF error at typical | at most 3% | 0.16% | | | | | whole |
+| IREF error at every corner | at most 25% | 0.16% | 9.1% | 9.0% | 9.4% | 10.0% | whole |
+| Supply current without IREF, both ranges | at most 80 uA | 45.7 uA | | | | | whole |
+| Start-up time into 1% | at most 60 us | 32.1 us | 35.9 us | 27.7 us | 36.3 us | 33.6 us | startup |
+| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 23.6 us | | | startup_offset |
+| Bandgap loop phase margin | at least 45 deg | 81.1 deg | 82.7 deg | 78.5 deg | 82.9 deg | 78.2 deg | loop |
+| Converter loop phase margin | at least 45 deg | 72.9 deg | 69.6 deg | 76.6 deg | 69.2 deg | 76.8 deg | loop |
+| Model against the transistors | at most 2 mV | not built | | | | | model |
 
-The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 0.9 mV on the
-rising edge and 1.4 mV on the falling edge, VP by 14 mV, and IREF settles within 1% in 0.4 us and
-0.5 us. The IREF error at ss and ff is almost all the poly sheet spread and the temperature
-coefficient of R_U.
+The drawn core alone is judged by `signoff run signoff/mysbend_core.toml`, which passes DRC in
+KLayout's and Magic's rules, LVS (Magic and netgen) and extraction, and reads VREF where V(A)
+equals V(B) on the extracted core as 1.1990 V, 1.1980 V and 1.2004 V at tt, ss and ff (limit
+1.185 V to 1.215 V). Its planted fault, a Q2 unit's emitter wired to A in the layout script, fails
+LVS. The whole circuit's two planted faults (no Miller capacitor, the kick unconnected) are still
+caught with the extracted core.
+
+The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.0 mV on the
+rising edge and 1.5 mV on the falling edge, VP by 15 mV, and IREF settles within 1% in 0.4 us and
+0.5 us. The IREF error at the other corners is almost all the poly sheet spread and the
+temperature coefficient of R_U.
+
+The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
+2.7 V and 125 C, ss at 125 C, ff at -40 C, tt at 2.7 V and 3.6 V) are run outside CI by
+`make crossings`, and their figures are in `doc/crossings.md`. Every row that is built is met there. The IREF
+error reaches 21.2% at ss with res low, against the limit of 25%.
 
 Open items, rows that are not met and parts that are not built yet are listed in
 `signoff/pending`, which `make check` prints. The design failures met on the way are in
@@ -79,20 +103,24 @@ Open items, rows that are not met and parts that are not built yet are listed in
 ## Getting started
 
 ```
+make gds      # draw the core into build/layout/mysbend_core.gds
 make typ      # the whole circuit at tt in both ranges: VREF, IREF and the supply current
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
-`make tc CORNER=ss` runs VREF over temperature at one corner. The benches are plain ngspice decks
-in `benches/`, and `benches/loop.py` measures both loops by Tian's method. The measurement code
-in `measure/` has known-answer tests in `tests/`, which `make test` runs. The converter also has a
-block bench of its own, `benches/blocks/converter.sp`, which you run by hand with ngspice from
-its folder.
+`make tc CORNER=ss` runs VREF over temperature at one corner. `make layout` draws the core, runs
+its DRC, LVS and extraction, and renders `doc/layout.png` with `layout/render.py`. `make crossings`
+runs the crossings and writes `doc/crossings.md` with `crossings/record.py`, whatever the verdict.
+The benches are plain ngspice decks in `benches/`, and `benches/loop.py` measures both loops by
+Tian's method. The measurement code in `measure/` has known-answer tests in `tests/`, which
+`make test` runs. The converter also has a block bench of its own, `benches/blocks/converter.sp`,
+which you run by hand with ngspice from its folder.
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with numpy, the SKY130 kit (sky130A) under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command, which judges every row against the locked limits in
-`signoff/mysbend.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list. `.ci/run` installs the Python packages in
-`build/venv` and runs `make check`.
+The project needs ngspice 45, Python 3 with numpy and klayout (the PyPI package, for the layout
+script), Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), the SKY130 kit
+(sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row
+against the locked limits in `signoff/*.limits.toml`. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the
+Python packages in `build/venv`, draws the core with `make gds` and runs `make check`.

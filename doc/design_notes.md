@@ -91,6 +91,13 @@ diffusion leaves the drain of each row's end finger on the outer side, so four o
 fingers share that drain (two on DP, two on DN) with gate and source on TAIL. They are off and load
 both sides equally. The other four have every terminal on TAIL, and LVS drops them as shorted.
 
+**VREF sigma rose from 5.5 to 7.0 mV when the core was drawn.** Fifty samples of the vref bench at
+tt read 5.5 mV on the schematic before the dummies were added, 6.2 mV with them, and 7.0 mV with
+the extracted core. Each netlist lists its devices in another order, so the fixed seeds give other
+draws, and a 50-sample sigma has a standard error near 10%. With 300 samples
+(`signoff sim signoff/mysbend.toml vref --corner tt --samples 300`) the extracted core reads
+6.43 mV and the schematic (`--schematic`) 6.29 mV, so the layout adds no mismatch of its own.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
