@@ -143,9 +143,9 @@ read again by a reviewer who had no part in it. Findings 11 to 15 are serious, 1
      - With the core drawn, a Q2 slip in the core's schematic alone moves no figure, because the
        benches simulate the extraction of the unchanged layout.
      - Serious
-     - The Q2 fault that must move VREF opens the unit's emitter in both the schematic and the
-       layout script and rebuilds the layout with ``make gds``. The model's block benches take the
-       core from the netlist that signoff gives them.
+     - The Q2 fault that must move VREF will open the unit's emitter in both the schematic and
+       the layout script and rebuild the layout with ``make gds``, and the model's block benches
+       will take the core from the netlist that signoff gives them.
      - Not built yet (it comes with the model), on the pending list as model_fault.
    * - 13
      - A bench of the core alone that only drives VO does not use the corner's supply.
