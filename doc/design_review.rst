@@ -176,7 +176,8 @@ read again by a reviewer who had no part in it. Findings 11 to 15 are serious, 1
        -40 C.
      - Minor
      - None needed. The converter's tail keeps 0.29 V there (0.34 V at ss) and the amplifier's
-       tail 0.57 V.
+       tail 0.57 V, read as source-drain voltages at the operating point of the whole circuit in a
+       scratch deck run by ``signoff sim``, which is not kept in the project.
      - Every row of ``signoff/mysbend_skew.toml`` at sf, the converter loop among them.
    * - 18
      - The plan's beta line first used the process multipliers 0.42 and 1.9 as beta scales.

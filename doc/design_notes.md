@@ -75,7 +75,8 @@ schematic, the first two in a scratch copy with that change.
 The first attempt kept too much PTAT, because the smaller term no longer pulls VO down with
 temperature, so VREF rose by 14 mV from -40 C to 125 C. The second put the top of the bow at 25 C.
 The third meets every row of both configurations at all five corners. The term reads 10.2 mV at tt,
-23.7 mV at sf (-40 C) and 4.7 mV at fs (125 C) as v(xcore.base). The zero-TC VO is now 1.250 V, so
+23.7 mV at sf (-40 C) and 4.7 mV at fs (125 C) as v(xcore.base) at the operating point, read in
+a scratch deck run by `signoff sim` at each corner and not kept in the project. The zero-TC VO is now 1.250 V, so
 the divider is 0.958. Start-up with a 4-sigma offset at ff, -40 C still reads 23.1 us and 22.7 us.
 The cost is the curvature that the term cancelled, so the stretch row tc_typical moved from 14.8 to
 21.1 ppm/C.
