@@ -1,6 +1,6 @@
 * Mysbend voltage-to-current converter
 
-.subckt mysbend_converter VDD VSS VREF RANGE IREF VP
+.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE
 
 * Unit resistor, 120 kohm
 xr1 rtop r1 VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm segment, w=1 keeps the capacitance at rtop low
@@ -49,17 +49,19 @@ xunit4_off unit4_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 
 * The pair runs at 0.5 uA a side to keep its transconductance low. The loop then
 * crosses near 1 MHz, well below the pole at rtop (near 8 MHz), with VP as the
 * dominant pole and no Miller capacitor. Extra capacitance on VP adds phase margin.
+* The output leaves the cell as VP_DRIVE and the top cell joins it to VP, so that
+* the loop bench can break the loop there.
 xtail tail VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 0.1 unit, 1 uA
 xinx fold_left rtop tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2 $ weak inversion, wide for a low VSG at ss
 xinref fold_right VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=24 as=24 pd=81.2 ps=81.2 $ matches xinx
 xsink_left fold_left sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ 2 uA, twice the bias diode
 xsink_right fold_right sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ 2 uA, twice the bias diode
 xncas_left mirror_gate ncascode_bias fold_left VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the density of xbias_ncas
-xout_ncas VP ncascode_bias fold_right VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the density of xbias_ncas
+xout_ncas VP_DRIVE ncascode_bias fold_right VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the density of xbias_ncas
 xload_left load_left mirror_gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=18 l=6 ad=10.8 as=10.8 pd=37.2 ps=37.2 $ 1.5 uA at the unit density
 xload_right load_right mirror_gate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=18 l=6 ad=10.8 as=10.8 pd=37.2 ps=37.2 $ 1.5 uA at the unit density
 xpcas_left mirror_gate cascode_bias load_left VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the unit cascode density
-xout_pcas VP cascode_bias load_right VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the unit cascode density
+xout_pcas VP_DRIVE cascode_bias load_right VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 1.5 uA at the unit cascode density
 
 * Bias branches
 xbias_copy ncascode_bias VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ 0.1 unit, 1 uA

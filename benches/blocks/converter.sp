@@ -17,7 +17,7 @@ vrange range_drive 0 dc 0 pulse(0 0 0 5n 5n 1 2)
 rrange range_drive RANGE 1k
 
 * Converter
-xconverter VDD 0 VREF RANGE IREF VP mysbend_converter
+xconverter VDD 0 VREF RANGE IREF VP VP mysbend_converter
 
 * Current-DAC input on IREF
 viref IREF iref_load 0

@@ -111,8 +111,9 @@ make check    # the tests, then signoff run on every configuration in signoff/
 `make tc CORNER=ss` runs VREF over temperature at one corner. `make layout` draws the core, runs
 its DRC, LVS and extraction, and renders `doc/layout.png` with `layout/render.py`. `make crossings`
 runs the crossings and writes `doc/crossings.md` with `crossings/record.py`, whatever the verdict.
-The benches are plain ngspice decks in `benches/`, and `benches/loop.py` measures both loops by
-Tian's method. The measurement code in `measure/` has known-answer tests in `tests/`, which
+The benches are plain ngspice decks in `benches/`. `benches/loop.sp` measures both loops by
+Tian's method, with the probe between the amplifier's VO and the core's VO, and between the
+converter's amplifier output (its port VP_DRIVE) and VP. The measurement code in `measure/` has known-answer tests in `tests/`, which
 `make test` runs. The converter also has a block bench of its own, `benches/blocks/converter.sp`,
 which you run by hand with ngspice from its folder.
 

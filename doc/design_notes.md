@@ -14,9 +14,10 @@ note says otherwise.
 - M6 is 80/2 rather than the density match of the mirror load (see the latch below).
 - The converter loop is broken at VP, the output of its amplifier, rather than at the top of R_U
   (see below).
-- The loop bench is a command (`benches/loop.py`) that writes its ngspice decks, rather than a
-  plain deck. Tian's probe must sit inside the top cell and inside the converter, so the bench
-  rewrites copies of those two subcircuits with the net split and both halves brought out.
+- The loop bench is a plain deck (`benches/loop.sp`). It places the four blocks itself in two
+  bench subcircuits, one with Tian's probe between the amplifier's VO and the core's VO, and one
+  with the probe between the converter's amplifier output and VP. The converter brings that output
+  out as its own port, VP_DRIVE, which the top cell joins to VP.
 
 ## Failures and fixes
 
