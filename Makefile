@@ -2,10 +2,14 @@
 
 CONFIG := signoff/mysbend.toml
 CORNER ?= tt
+VENV := build/venv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ tc test check pending gds layout crossings
+# Put the project's Python environment first, because the model and the plots need scipy and matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: typ tc test check pending gds layout crossings model venv
 
 # Whole circuit at typical, both ranges
 typ: gds
@@ -15,8 +19,20 @@ typ: gds
 tc: gds
 	signoff sim $(CONFIG) tc --corner $(CORNER)
 
-test:
+test: venv
 	$(PYTHON) -m unittest discover -s tests -v
+
+# Python environment from requirements.txt
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+
+# Model fitted at one corner, with its error at each temperature point
+model: gds venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@grep '^model:' build/signoff/mysbend.sim.model/spec/model/$(CORNER)/command.log
 
 # Drawn core alone
 gds:

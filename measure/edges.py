@@ -22,7 +22,7 @@ def edge_figures(time, vref, vp, iref, start, stop):
         raise MeasureError(f"IREF settles at {final * 1e6:.3g} uA after the edge at {start * 1e6:.1f} us, not a positive current")
     _, vref_part = window(time, vref, start, stop)
     _, vp_part = window(time, vp, start, stop)
-    _, iref_part = window(time, iref, start, stop)
+    iref_time, iref_part = window(time, iref, start, stop)
     try:
         settle_us = settling_time(time, iref, final, BAND, start, stop) * 1e6
     except MeasureError as error:
@@ -33,6 +33,8 @@ def edge_figures(time, vref, vp, iref, start, stop):
         "vp_step_mv": np.max(np.abs(vp_part - before_vp)) * 1e3,
         "iref_step_pct": np.max(np.abs(iref_part - final)) / final * 100,
         "iref_settle_us": settle_us,
+        # Charge beyond an ideal step to the final value, negative where IREF comes in late
+        "iref_glitch_pc": float(np.sum((iref_part[1:] + iref_part[:-1] - 2 * final) * np.diff(iref_time)) / 2 * 1e12),
     }
 
 

@@ -75,10 +75,16 @@ class WholeFigures(unittest.TestCase):
         self.assertAlmostEqual(self.figures["iref_settle_us_rise"][0], SETTLE_RISE_S * 1e6, delta=0.05)
         self.assertAlmostEqual(self.figures["iref_settle_us_fall"][0], SETTLE_FALL_S * 1e6, delta=0.05)
 
+    def test_iref_glitch_charge_with_its_sign(self):
+        # An exponential step from I0 to I1 with time constant tau comes in (I0 - I1) tau late
+        for suffix, start, final, settle in (("rise", LOW_A, HIGH_A, SETTLE_RISE_S), ("fall", HIGH_A, LOW_A, SETTLE_FALL_S)):
+            tau = settle / math.log(abs(start - final) / (0.01 * final))
+            self.assertAlmostEqual(self.figures[f"iref_glitch_pc_{suffix}"][0] / ((start - final) * tau * 1e12), 1.0, delta=0.01)
+
     def test_every_figure_once_per_case(self):
         self.assertEqual({name: len(values) for name, values in self.figures.items() if len(values) != 1},
                          {"iref_error_pct": 2, "supply_ua": 2})
-        self.assertEqual(len(self.figures), 10)
+        self.assertEqual(len(self.figures), 12)
 
     def test_short_windows_raise(self):
         record = whole_record()
@@ -119,7 +125,7 @@ class CommandLine(unittest.TestCase):
         printed = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
         self.assertEqual([name for name, _ in printed][:4], ["iref_error_pct", "iref_error_pct", "supply_ua", "supply_ua"])
         self.assertAlmostEqual(float(printed[1][1]), 2.5, delta=0.01)
-        self.assertEqual(len(printed), 12)
+        self.assertEqual(len(printed), 14)
 
     def test_missing_record_fails(self):
         (self.folder / "whole.txt").unlink()

@@ -1,0 +1,48 @@
+Mysbend model bench, amplifier offset
+
+.include "$header"
+.include "$netlist"
+.include "$top"
+.include "$loads"
+
+* Supply and loads as in the tc bench
+vsupply VDD 0 {vdd}
+vload VLOAD 0 {vdd}
+vrange RANGE_IN 0 0
+rrange RANGE_IN RANGE 1k
+xdut VDD 0 RANGE VREF IREF_OUT mysbend
+viref IREF_OUT IREF 0
+xload VLOAD 0 VREF IREF bench_loads cload=10p
+
+* Amplifier inputs held at the core's A voltage, from the PNP fit
+bcommon xdut.xcore.b 0 v = $common
+bdifference xdut.xcore.a 0 v = v(xdut.xcore.b) + v(offset)
+
+* Null the output onto the core's VO of the model without offset
+* The gain of 10 leaves VO within a few uV of its target.
+btarget target 0 v = $target
+enull offset 0 target xdut.vo 10
+rnull offset 0 1g
+iinject 0 xdut.g2 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc temp $sweep
+let vo_error = v(target) - v(xdut.vo)
+wrdata offset.txt v(offset) vo_error
+
+* Take the input stage's gains at 27 C
+option temp=27
+op
+let offset_quiet = v(offset)
+let load_gm = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[gm]
+print offset_quiet load_gm
+alter iinject dc = 1n
+op
+let offset_injected = v(offset)
+print offset_injected
+.endc
+
+.end

@@ -1,0 +1,144 @@
+# Kit mismatch parameters and the core's device counts
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from model import ModelError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PNP_UNIT = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+GLOBAL_NAMES = {
+    "pmos_vth": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
+    "nmos_vth": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5",
+    "poly_body": "sw_mm_sky130_fd_pr__res_high_po",
+    "poly_head": "sw_mm_sky130_fd_pr__res_generic_po_head",
+    "pnp_bf": "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf",
+    "pnp_is": "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is",
+}
+
+
+@dataclass
+class Mismatch:
+    """Sigma of each device's mismatch draw, as the kit's models scale it (V um, or relative)."""
+    pmos_vth: float
+    nmos_vth: float
+    poly_body: float
+    poly_head: float
+    head_sheet: float
+    pnp_bf: float
+    pnp_is: float
+
+
+def included_files(header):
+    """The model files that a signoff header includes, in order."""
+    header = Path(header)
+    if not header.is_file():
+        raise ModelError(f"{header} is missing")
+    paths = [Path(match.strip("\"'")) for match in re.findall(r"(?im)^\s*\.include\s+(\S+)", header.read_text(errors="replace"))]
+    if not paths:
+        raise ModelError(f"{header} includes no model file")
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ModelError(f"{header} includes {', '.join(missing)}, which is missing")
+    return paths
+
+
+def kit_file(paths, name):
+    found = [path for path in paths if path.name == name]
+    if not found:
+        raise ModelError(f"the header includes no {name}")
+    return found[0].read_text(errors="replace")
+
+
+def one(pattern, text, what):
+    found = re.findall(pattern, text)
+    if len(found) != 1:
+        raise ModelError(f"{what} is given {len(found)} times in the kit's models, not once")
+    return float(found[0])
+
+
+def read_mismatch(header):
+    """Read the mismatch sigmas from the model files that the header includes."""
+    paths = included_files(header)
+    global_text = kit_file(paths, "models_global.spice")
+    values = {key: one(rf"(?m)^\+?\s*{name}\s*=\s*({NUMBER})\s*(?:;|$)", global_text, name) for key, name in GLOBAL_NAMES.items()}
+
+    # The unit PNP scales the small device's draws
+    bjt = kit_file(paths, "models_bjt.spice")
+    unit = re.search(rf"(?ms)^\.subckt\s+{PNP_UNIT}\b.*?^\.ends", bjt)
+    if not unit:
+        raise ModelError(f"models_bjt.spice defines no {PNP_UNIT}")
+    values["pnp_bf"] *= one(rf"mm_bf\s*=\s*\{{\s*({NUMBER})\s*\*\s*{GLOBAL_NAMES['pnp_bf']}", unit[0], f"the BF scale of {PNP_UNIT}")
+    values["pnp_is"] *= one(rf"mm_is\s*=\s*\{{\s*({NUMBER})\s*\*\s*{GLOBAL_NAMES['pnp_is']}", unit[0], f"the IS scale of {PNP_UNIT}")
+
+    # The head's sheet resistance sets its share of a segment
+    resistors = kit_file(paths, "models_resistors.spice")
+    high_po = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__res_high_po\s.*?^\.ends", resistors)
+    if not high_po:
+        raise ModelError("models_resistors.spice defines no sky130_fd_pr__res_high_po")
+    values["head_sheet"] = one(rf"rhead_ps\s*=\s*({NUMBER})", high_po[0], "rhead_ps of res_high_po")
+    return Mismatch(**values)
+
+
+@dataclass
+class Layout:
+    """The core's device counts and sizes, read from its schematic."""
+    q1_units: int
+    q2_units: int
+    pair_fingers: int
+    pair_area: float
+    load_area: float
+    chains: dict
+
+
+def instances(path):
+    """Instance lines of a netlist as word lists, with continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return [line.split() for line in lines if line[0].lower() == "x"]
+
+
+def size(words, name):
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == name:
+            return float(value)
+    raise ModelError(f"instance {words[0]} gives no {name}")
+
+
+def read_layout(core_schematic, amplifier_schematic):
+    """Count the core's PNP units, pair fingers and resistor segments, and size the amplifier's load."""
+    core = instances(core_schematic)
+    pnps = [words for words in core if words[4].lower() == PNP_UNIT.lower()]
+    q1 = [words for words in pnps if words[3].upper() == "A" and words[2].lower() == "base"]
+    q2 = [words for words in pnps if words[3].upper() == "E2" and words[2].lower() == "base"]
+    pair_a = [words for words in core if len(words) > 5 and words[5].lower().startswith("sky130_fd_pr__pfet") and words[2].upper() == "A"]
+    pair_b = [words for words in core if len(words) > 5 and words[5].lower().startswith("sky130_fd_pr__pfet") and words[2].upper() == "B"]
+    if not q1 or not q2 or not pair_a or len(pair_a) != len(pair_b):
+        raise ModelError(f"{core_schematic} does not hold Q1, Q2 and an even input pair")
+
+    # Group the resistor segments by chain
+    chains = {}
+    for words in core:
+        if words[4].lower() == "sky130_fd_pr__res_high_po":
+            match = re.fullmatch(r"x(r[a-z0-9]+)_\d+", words[0].lower())
+            if match and match[1] != "rd":
+                chains.setdefault(match[1], []).append((size(words, "w"), size(words, "l")))
+    for chain in ("ra", "rap", "r1", "rb", "r7", "r8"):
+        if chain not in chains:
+            raise ModelError(f"{core_schematic} has no segments of {chain}")
+
+    loads = [words for words in instances(amplifier_schematic) if words[0].lower() == "xload_dp"]
+    if len(loads) != 1:
+        raise ModelError(f"{amplifier_schematic} does not hold one xload_dp")
+    pair_area = size(pair_a[0], "w") * size(pair_a[0], "l")
+    return Layout(len(q1), len(q2), len(pair_a), pair_area, size(loads[0], "w") * size(loads[0], "l"), chains)
