@@ -23,11 +23,13 @@ test: venv
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Python environment from requirements.txt
-venv: $(VENV)/bin/python
+# A stamp marks the install, because the venv's python is a link whose date is the system's.
+venv: $(VENV)/installed
 
-$(VENV)/bin/python: requirements.txt
+$(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 # Model fitted at one corner, with its error at each temperature point
 model: gds venv
