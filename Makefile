@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Put the project's Python environment first, because the model and the plots need scipy and matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tc test check pending gds layout crossings model venv
+.PHONY: typ tc test check pending gds layout crossings model venv sweeps plots
 
 # Whole circuit at typical, both ranges
 typ: gds
@@ -51,6 +51,18 @@ crossings: gds
 	signoff run crossings/mysbend_crossings.toml || status=$$?; \
 	$(PYTHON) crossings/record.py || status=1; \
 	exit $$status
+
+# Long sweeps outside CI, their record and the datasheet plots; the record is written whatever the verdict
+sweeps: venv gds
+	@status=0; \
+	$(PYTHON) sweeps/run.py || status=$$?; \
+	$(PYTHON) sweeps/record.py || status=1; \
+	$(PYTHON) doc/plot.py || status=1; \
+	exit $$status
+
+# Datasheet plots from the committed curves
+plots: venv
+	$(PYTHON) doc/plot.py
 
 # Tests, then sign-off of every configuration, then the open items
 check: test
