@@ -58,12 +58,16 @@ the table of results in the README.
        temperature and a first-stage gain of 100 turns that into 5 mV at VREF.
      - Minor
      - The first stage has long (L = 20 um) input and load devices, for a gain far above 250.
-     - Bench tc. The amplifier offset bench over temperature comes with the model.
+     - Bench tc, and the model's offset bench, which holds the amplifier's inputs and reads its
+       offset over temperature (113 uV at 27 C and 235 uV at 125 C at tt, in
+       ``make model CORNER=tt``).
    * - 6
      - One beta(T) for both PNPs is 1 to 2 mV off at a 45 mV term.
      - Minor
-     - The model will fit beta(T) of each device at its own density.
-     - Not built yet (the model), on the pending list.
+     - The model fits beta(T) of each device at its own density.
+     - Bench model. Q1 and Q2 are biased apart at the branch current, and their fits give beta0
+       of 14.5 and 14.1 at tt. The model meets the transistors within 0.13 mV at every
+       temperature point at tt, ss and ff (``signoff sim signoff/mysbend.toml model``).
    * - 7
      - PNP beta mismatch was missing from the sigma budget.
      - Minor
@@ -143,10 +147,11 @@ read again by a reviewer who had no part in it. Findings 11 to 15 are serious, 1
      - With the core drawn, a Q2 slip in the core's schematic alone moves no figure, because the
        benches simulate the extraction of the unchanged layout.
      - Serious
-     - The Q2 fault that must move VREF will open the unit's emitter in both the schematic and
-       the layout script and rebuild the layout with ``make gds``, and the model's block benches
-       will take the core from the netlist that signoff gives them.
-     - Not built yet (it comes with the model), on the pending list as model_fault.
+     - The Q2 fault opens the unit's emitter in both the schematic and the layout script and
+       rebuilds the layout with ``make gds``. The model's block benches take the core from the
+       netlist that signoff gives them.
+     - Faults q2_emitter_open_vref and q2_emitter_open_model in ``signoff/mysbend.toml``. At tt
+       the fault reads VREF 1.1635 V and the model's own VREF 1.1634 V, both below 1.185 V.
    * - 13
      - A bench of the core alone that only drives VO does not use the corner's supply.
      - Serious

@@ -32,6 +32,17 @@ def checked(temp_c, *series, points=4):
     return (temp_c, *arrays)
 
 
+def ptat_current(temp_c, current):
+    """The current at T0 of the PTAT current nearest a record, from a smooth fit of I/T."""
+    t = np.asarray(temp_c, float) + KELVIN
+    return float(np.exp(np.polyval(np.polyfit(t - T0, np.log(current / t), 2), 0.0)) * T0)
+
+
+def off_ptat(temp_c, current, current0):
+    """Ratio of a current to the PTAT current that is current0 at T0."""
+    return current / (current0 * (np.asarray(temp_c, float) + KELVIN) / T0)
+
+
 @dataclass
 class Emitter:
     """VEB(T) of one PNP at a PTAT collector current, VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0)."""
@@ -44,9 +55,8 @@ class Emitter:
 
     def __call__(self, temp_c, collector_current):
         t = np.asarray(temp_c, float) + KELVIN
-        ptat = self.current0 * t / T0
         return (self.vg0 - (self.vg0 - self.veb0) * t / T0 - (self.eta - 1) * thermal_voltage(temp_c) * np.log(t / T0)
-                + self.slope * thermal_voltage(temp_c) * np.log(collector_current / ptat))
+                + self.slope * thermal_voltage(temp_c) * np.log(off_ptat(temp_c, collector_current, self.current0)))
 
 
 def fit_emitter(temp_c, veb, collector_current, veb_high, collector_high):
@@ -65,8 +75,8 @@ def fit_emitter(temp_c, veb, collector_current, veb_high, collector_high):
 
     # Move each point to the PTAT current through T0
     t = temp_c + KELVIN
-    current0 = float(np.exp(np.polyval(np.polyfit(temp_c - T0_C, np.log(collector_current / t), 2), 0.0)) * T0)
-    ptat_veb = veb - slope * vt * np.log(collector_current / (current0 * t / T0))
+    current0 = ptat_current(temp_c, collector_current)
+    ptat_veb = veb - slope * vt * np.log(off_ptat(temp_c, collector_current, current0))
 
     # Solve the three linear terms
     basis = np.column_stack([1 - t / T0, t / T0, -vt * np.log(t / T0)])
@@ -88,9 +98,8 @@ class Gain:
 
     def __call__(self, temp_c, collector_current):
         t = np.asarray(temp_c, float) + KELVIN
-        ptat = self.current0 * t / T0
         return (self.beta0 * (t / T0) ** self.exponent * np.exp(self.activation * (T0 / t - 1))
-                * (collector_current / ptat) ** self.current_exponent)
+                * off_ptat(temp_c, collector_current, self.current0) ** self.current_exponent)
 
     def base_current(self, temp_c, collector_current):
         return collector_current / self(temp_c, collector_current)
@@ -109,8 +118,8 @@ def fit_gain(temp_c, beta, collector_current, beta_high=None, collector_high=Non
     if np.any(beta <= 1) or np.any(collector_current <= 0):
         raise ModelError("a beta record holds a gain of 1 or less, or a current that is not positive")
     t = temp_c + KELVIN
-    current0 = float(np.exp(np.polyval(np.polyfit(temp_c - T0_C, np.log(collector_current / t), 2), 0.0)) * T0)
-    moved = np.log(beta) - current_exponent * np.log(collector_current / (current0 * t / T0))
+    current0 = ptat_current(temp_c, collector_current)
+    moved = np.log(beta) - current_exponent * np.log(off_ptat(temp_c, collector_current, current0))
 
     # Solve ln beta in its three terms
     basis = np.column_stack([np.ones_like(t), np.log(t / T0), T0 / t - 1])

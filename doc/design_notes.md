@@ -100,6 +100,23 @@ draws, and a 50-sample sigma has a standard error near 10%. With 300 samples
 (`signoff sim signoff/mysbend.toml vref --corner tt --samples 300`) the extracted core reads
 6.43 mV and the schematic (`--schematic`) 6.29 mV, so the layout adds no mismatch of its own.
 
+**The model's noise run found no operating point.** The first noise deck of the model bench fed
+the supply from a source with no AC value. The operating point that `.noise` takes failed with
+"Too many iterations without convergence", although an `op` just before it converged. Fix: the
+supply source carries `ac 1`, and the bench fails on that message rather than reading an empty
+noise plot.
+
+**The noise analysis gave one device no figure.** In the model's noise run at tt, the summary
+printed nan for the range inverter xrange_high_n, a fully-on nfet_g5v0d10v5 with no drain-source
+voltage, which the kit gives negative thermal noise. The device drives only the cascode switches
+of the output units. Fix: the model lists that device as left out and fails on a nan anywhere else.
+
+**The first model offset check read the wrong gain.** The model's first known-answer test took a
+positive amplifier offset to lower VO by (1 + R_A/R1) times the offset, 10.5. The solved core gives
+11.5, because the offset also unbalances the two branch currents and so moves VT ln 8 and VEB1.
+Fix: the test holds the model to the small-signal answer of the ideal core, which it meets within
+0.01, and the amplifier's offset enters the model through the solved operating point.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
