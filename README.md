@@ -77,18 +77,21 @@ temperature at each corner.
 | Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 23.6 us | | | startup_offset |
 | Bandgap loop phase margin | at least 45 deg | 81.1 deg | 82.7 deg | 78.5 deg | 82.9 deg | 78.2 deg | loop |
 | Converter loop phase margin | at least 45 deg | 72.9 deg | 69.6 deg | 76.6 deg | 69.2 deg | 76.8 deg | loop |
-| Model against the transistors | at most 2 mV | not built | | | | | model |
+| Model against the transistors, worst of 34 temperatures | at most 2 mV | 0.08 mV | 0.07 mV | 0.12 mV | | | model |
+| VREF of the model at 27 C (the project's own row) | 1.185 V to 1.215 V | 1.1977 V | 1.1970 V | 1.1987 V | | | model |
 
 The drawn core alone is judged by `signoff run signoff/mysbend_core.toml`, which passes DRC in
 KLayout's and Magic's rules, LVS (Magic and netgen) and extraction, and reads VREF where V(A)
 equals V(B) on the extracted core as 1.1990 V, 1.1980 V and 1.2004 V at tt, ss and ff (limit
 1.185 V to 1.215 V). Its planted fault, a Q2 unit's emitter wired to A in the layout script, fails
-LVS. The whole circuit's two planted faults (no Miller capacitor, the kick unconnected) are still
-caught with the extracted core.
+LVS. The whole circuit's planted faults (no Miller capacitor, the kick unconnected, and one Q2 unit
+without its emitter, entered against VREF and against the model's own VREF) are all caught with
+the extracted core.
 
 The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.0 mV on the
 rising edge and 1.5 mV on the falling edge, VP by 15 mV, and IREF settles within 1% in 0.4 us and
-0.5 us. The IREF error at the other corners is almost all the poly sheet spread and the
+0.5 us. The charge that IREF delivers beyond an ideal step is +1.22 pC on the rising edge and
+-0.21 pC on the falling edge. The IREF error at the other corners is almost all the poly sheet spread and the
 temperature coefficient of R_U.
 
 The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
@@ -100,6 +103,24 @@ Open items, rows that are not met and parts that are not built yet are listed in
 `signoff/pending`, which `make check` prints. The design failures met on the way are in
 `doc/design_notes.md`, and the review of the plan is in `doc/design_review.rst`.
 
+## Model
+
+`model/` is the bandgap's equations in Python (numpy and scipy). The model bench
+(`python3 -m model.bench`, a command bench of signoff/mysbend.toml) runs four block benches of its
+own from `benches/model/` at the corner, each with the core that signoff gives it, so the extracted
+core when its layout key is set. They give R_A, R_A', R1, R_B and the divider over temperature,
+VEB and beta of Q1 and of Q2 at their own branch currents, and the amplifier's input offset with
+its inputs held. The model solves the core's operating point from those fits at every temperature
+point of the tc bench and compares VREF with a run of the whole circuit over the same points. It
+also draws 1,000 mismatch samples from the kit's own mismatch parameters, and reads the output
+noise of VREF from `.noise` after checking that the core's poly resistors make noise. The fitting
+code has known-answer tests in `tests/test_model.py`. The planted fault
+`tests/faults/q2_emitter_open.patch` leaves one Q2 unit without its emitter in both the core's
+schematic and its layout script. It is entered twice in signoff/mysbend.toml, and it takes VREF at
+27 C and the model's own VREF both to about 1.164 V.
+
+The datasheet, written as a user guide with its curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Getting started
 
 ```
@@ -108,7 +129,12 @@ make typ      # the whole circuit at tt in both ranges: VREF, IREF and the suppl
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
-`make tc CORNER=ss` runs VREF over temperature at one corner. `make layout` draws the core, runs
+`make tc CORNER=ss` runs VREF over temperature at one corner. `make model CORNER=tt` fits the model
+at one corner and prints its error against the transistors at each temperature point.
+`make sweeps` runs the long records that CI does not (VREF in 1 C steps at five corners, IREF and
+PSRR curves, the start-up waveforms, 300 mismatch samples of the vref and ratio benches and the
+model's 1,000) and writes `doc/sweeps.md`, `doc/sweeps.csv`, the curves in `doc/curves/` and the
+datasheet's plots. `make plots` redraws the plots from the committed curves alone. `make layout` draws the core, runs
 its DRC, LVS and extraction, and renders `doc/layout.png` with `layout/render.py`. `make crossings`
 runs the crossings and writes `doc/crossings.md` with `crossings/record.py`, whatever the verdict.
 The benches are plain ngspice decks in `benches/`. `benches/loop.sp` measures both loops by
@@ -119,8 +145,8 @@ which you run by hand with ngspice from its folder.
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with numpy and klayout (the PyPI package, for the layout
-script), Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), the SKY130 kit
+The project needs ngspice 45, Python 3 with numpy, scipy, matplotlib and klayout (the PyPI
+package, for the layout script), all installed in `build/venv` by `make venv`, Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), the SKY130 kit
 (sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row
 against the locked limits in `signoff/*.limits.toml`. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the

@@ -1,0 +1,238 @@
+# Mysbend reference and bias generator
+
+Mysbend gives your 2.4 GHz low-energy radio its reference voltage and its bias current on SKY130.
+VREF is a curvature-compensated bandgap voltage of 1.200 V for the LDOs and the ADC. IREF is a
+sourced current of 10 uA with RANGE low (sniff) or 40 uA with RANGE high (LNA and VCO current
+DACs running). Both hold from 2.7 V to 3.6 V and from -40 C to 125 C without trim. The IP uses
+the kit's 5 V MOS devices, the vertical pnp_05v5, res_high_po and the MIM capacitor, and needs no
+clock and no enable.
+
+## How it works
+
+```
+ VDD ─┬──────────────┬────────────────────────────┬──────────────────┐
+      │              │                            │                  │
+  ┌───┴─────┐  VP ┌──┴────────────┐   VO    ┌─────┴──────┐  VREF ┌──┴────────────┐
+  │ startup │────►│ amplifier     │────────►│ core       │──────►│ converter     │──► IREF
+  │ senses  │ G2  │ two-stage     │◄────────│ 1:8 PNP,   │       │ folded OTA,   │
+  │ VO,     │────►│ Miller, bias  │ TAIL,   │ resistors, │       │ R_U, cascoded │◄── RANGE
+  │ kicks   │     │ from VP       │ DP, DN  │ input pair │       │ 1 or 4 units  │
+  └─────────┘     └───────────────┘         └────────────┘       └──────┬────────┘
+       ▲                  ▲                       │ VREF to the LDOs    │ VP (bias for all)
+       └──────────────────┴───────────────────────┼─────────────────────┘
+                                                  ▼
+```
+
+The core is a 1:8 pair of pnp_05v5 units. The error amplifier holds the emitter nodes A and B
+equal, so each branch carries I = VT ln 8 / R1, about 5 uA at 27 C, and
+
+VO = VEB1 + R_B (IB1 + IB2) + (R_A/R1) VT ln 8.
+
+The base resistor R_B carries both base currents. Because beta rises steeply with temperature,
+this term adds a convex T exp(ΔEG/kT) shape that cancels part of the concave T ln T curvature of
+VEB. VREF is a tap of VO at 0.958 behind a 3 us RC filter. The converter forces VREF across a
+120 kohm res_high_po resistor and mirrors that 10 uA unit once (RANGE low) or four times (RANGE
+high) through a cascoded PMOS mirror. Every bias current of the IP, the amplifiers' tails
+included, is a copy of the same unit on the gate line VP. The start-up pulls VP and the
+amplifier's second-stage gate low until VO passes 0.75 V to 1.13 V, then draws only its starved
+pull-up current of 0.1 uA to 0.3 uA.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 2.7 V to 3.6 V |
+| VSS | supply | ground and substrate |
+| RANGE | input | CMOS levels VSS and VDD; 0 selects 10 uA, 1 selects 40 uA |
+| VREF | output | 1.200 V; drive MOS gates only |
+| IREF | output | sourced current into a node between 0.5 V and VDD - 1.2 V |
+
+## Operating conditions
+
+| Condition | Min | Max | Unit |
+|---|---|---|---|
+| Supply VDD | 2.7 | 3.6 | V |
+| Junction temperature | -40 | 125 | C |
+| VREF load capacitance | 1 | 10 | pF |
+| VREF load current | | 10 | nA |
+| IREF output voltage | 0.5 | VDD - 1.2 | V |
+| RANGE high level | VDD - 0.3 | VDD | V |
+
+The VREF node has a source resistance of about 100 kohm (R_F), so a 10 nA load lowers VREF by
+1 mV. Keep resistive loads and leaky switches off VREF, and buffer it if you need a current from
+it.
+
+## Electrical characteristics
+
+Every figure in this table comes from `signoff run` on signoff/mysbend.toml (corners tt, ss and ff)
+and on signoff/mysbend_skew.toml (corners sf and fs) in the CI run of `.ci/run` on a clean clone
+(the "CI run" below), unless its row names another run. In those runs the core is simulated from
+the extraction of its drawn layout, and the amplifier, start-up and converter from their
+schematics with estimated wire loads. The corners are tt (3.0 V, 27 C), ss (2.7 V, -40 C, res and
+cap high), ff (3.6 V, 125 C, res and cap low), sf (2.7 V, -40 C, res high) and fs (2.7 V, 125 C,
+res low). Min and max are taken over the five corners, and typ is the tt corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
+|---|---|---|---|---|---|---|
+| VREF | 27 C, no mismatch | 1.1952 | 1.1978 | 1.2051 | V | vref |
+| VREF mismatch sigma | tt, 27 C, 50 samples | | 6.98 | | mV | vref |
+| VREF temperature coefficient | box, -40 C to 125 C | 20.8 | 21.1 | 26.3 | ppm/C | tc |
+| DC PSRR | VDD 2.7 V to 3.6 V | 77.6 | 84.8 | 89.3 | dB | psrr |
+| PSRR at 1 MHz | tt, 10 pF on VREF | | 62.8 | | dB | psrr |
+| IREF, RANGE low | corner temperature | 9.06 | 9.98 | 11.00 | uA | whole |
+| IREF, RANGE high | corner temperature | 36.2 | 39.9 | 44.0 | uA | whole |
+| IREF error from 10 uA and 40 uA | corner temperature | 0.16 | 0.16 | 10.0 | % | whole |
+| Range ratio, high over low | -40 C, 27 C and 125 C | 3.9998 | 3.9998 | 3.9999 | | ratio |
+| Range ratio mismatch, sigma over mean | tt, 27 C, 50 samples | | 0.47 | | % | ratio |
+| Supply current, less IREF | tt, both ranges | | 45.7 | | uA | whole |
+| Start-up time into 1% | 10 us supply ramp | 27.7 | 32.1 | 36.3 | us | startup |
+| Start-up time with a 4-sigma amplifier offset | ff, -40 C, offset of 2.2 mV of either sign | 23.1 | | 23.6 | us | startup_offset |
+| Bandgap loop phase margin | 1 pF and 10 pF on VREF | 78.2 | 81.1 | 83.2 | deg | loop |
+| Converter loop phase margin | both ranges | 69.2 | 72.9 | 78.0 | deg | loop |
+| VREF output noise, 10 Hz to 100 kHz | tt, ss and ff at their temperature | 155 | 178 | 212 | uV rms | model (.noise) |
+| VREF noise density at 1 kHz | tt, ss and ff at their temperature | 1.15 | 1.20 | 1.27 | uV/rtHz | model (.noise) |
+| Model against the transistors | worst of 34 temperatures, tt, ss and ff | 0.07 | 0.08 | 0.12 | mV | model |
+
+The whole bench takes IREF at each corner's own temperature, so its spread contains the
+temperature coefficient of R_U as well as its sheet spread. Rows with a typ value only are run at
+tt alone. The limits that each row is held to are in signoff/mysbend.limits.toml and
+signoff/mysbend_skew.limits.toml. The drawn core alone, with VO swept by a source and VREF read
+where V(A) equals V(B), gives 1.1990 V, 1.1980 V and 1.2004 V at tt, ss and ff in
+`signoff run signoff/mysbend_core.toml` of the same CI run.
+
+## Typical curves
+
+The curves come from one run of `make sweeps`, whose record is in [sweeps.md](sweeps.md) with
+the runs that made each figure. The core is extracted in every one of them. `doc/plot.py` draws
+them from the CSV files in `doc/curves/`.
+
+![VREF over temperature at the five corners](vref_temp.png)
+
+VREF over temperature in 1 C steps at the five corners.
+
+![IREF over temperature in both ranges](iref_temp.png)
+
+IREF over temperature in both ranges at tt, ss and ff. Most of the spread between the corners is
+the sheet resistance and the temperature coefficient of R_U, which VREF does not compensate.
+
+![Histogram of VREF over mismatch](vref_mismatch.png)
+
+VREF at 27 C over 300 fixed-seed mismatch samples of the transistor-level circuit at tt, with the
+model's 1,000 samples beside them.
+
+![PSRR of VREF over frequency](psrr.png)
+
+Supply rejection of VREF over frequency at tt, ss and ff.
+
+![VREF after a supply ramp](startup.png)
+
+VREF after a 10 us supply ramp to 2.7 V at ss (-40 C) and to 3.6 V at ff (125 C).
+
+![VREF noise density](noise.png)
+
+Output noise density of VREF from ngspice's `.noise` at tt.
+
+## RANGE edges
+
+A RANGE edge switches the cascode gates of three of the four output units, so IREF steps between
+10 uA and 40 uA while VP and VREF stay nearly still. The table gives the charge that IREF delivers
+beyond an ideal step to its final value (positive where IREF overshoots) and the time until IREF
+stays within 1% of its final value. It comes from the whole bench of the CI run, in which RANGE
+is driven through 1 kohm with 5 ns edges.
+
+| Corner | Rising edge charge (pC) | Rising edge settling (us) | Falling edge charge (pC) | Falling edge settling (us) | VREF disturbance, rise and fall (mV) |
+|---|---|---|---|---|---|
+| tt | 1.22 | 0.42 | -0.21 | 0.53 | 1.0 and 1.5 |
+| ss | 0.55 | 0.32 | -0.09 | 0.42 | 0.5 and 1.0 |
+| ff | 2.22 | 0.56 | -0.48 | 0.75 | 2.5 and 3.5 |
+| sf | 0.53 | 0.32 | -0.08 | 0.42 | 0.5 and 1.0 |
+| fs | 2.22 | 0.59 | -0.49 | 0.76 | 2.6 and 3.7 |
+
+On the rising edge the three units that turn on take their cascode gates' charge from VP, so IREF
+overshoots for a few hundred ns. On the falling edge IREF comes in slightly late. A current DAC
+that integrates IREF sees at most 2.2 pC beyond the ideal step, which is 55 ns of the 40 uA range.
+VREF moves by a few mV for about 1 us at the fast corners, so an ADC conversion should not start
+within 2 us of a RANGE edge.
+
+## Noise
+
+The output noise of VREF comes from ngspice's `.noise` analysis of the whole circuit with the
+extracted core, taken by the model bench at each corner's own temperature (tt at 27 C, ss at -40 C,
+ff at 125 C) and integrated from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, but the
+IP holds no clock, so this analysis covers its noise in full. Before it reports the figure, the
+bench checks that the core's poly resistors make thermal noise (170 resistor parts do).
+
+At tt, VREF carries 178 uV rms in the band and 1.2 uV/rtHz at 1 kHz. The amplifier's input stage
+dominates it. In power, the NMOS mirror load of the first stage gives 134 uV rms, the PMOS input
+pair 81 uV rms, the PNPs 79 uV rms and the core resistors 33 uV rms. The core multiplies the input
+stage's noise by about 11 on its way to VO. Below 1 kHz the
+flicker noise of the load mirror and of the PNPs rises to 9 uV/rtHz at 10 Hz. The R_F and C_F
+filter with the load capacitance rolls the density off above 50 kHz. If your ADC needs less, add
+an RC filter of your own at its reference input, since VREF drives only gates.
+
+The kit gives the fully-on range inverter xrange_high_n of the converter negative thermal noise,
+which ngspice prints as nan. That device drives only the cascode switches of the output units, so
+the bench leaves it out of the sum and names it in its log. It fails on a nan from any other
+device.
+
+## Mismatch and the model
+
+The model in `model/` solves the core's equations,
+
+I1 R_A = I2 R_A' - Vos, I2 R1 = VEB1(I1) - VEB2(I2) - Vos, VO = VEB1 + R_B (IB1 + IB2) + I1 R_A,
+VREF = k VO,
+
+from fits of block benches that run on the extracted core at the same corner. The fits give
+VEB(T) of Q1 and of Q2 in the form VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) (eta of 5.45 and
+5.54 at tt), beta(T) of each at its own current density (14.5 and 14.1 at 27 C), the temperature
+coefficients of R_A, R_A', R1 and R_B (tc1 near 486 ppm/C), the divider ratio k (0.958) and the
+amplifier's input offset Vos with its inputs held, 113 uV at 27 C and 235 uV at 125 C at tt. A
+positive Vos, V(A) above V(B), lowers VO by about 11.5 times Vos, so the systematic offset sets
+VREF about 1.3 mV low at 27 C.
+
+The model meets the whole circuit within 0.08 mV at tt, 0.07 mV at ss and 0.12 mV at ff at every
+temperature of the tc bench, against the limit of 2 mV (bench model of the CI run). Its own VREF
+at 27 C is 1.1977 V, 1.1970 V and 1.1987 V, held by a row of the project's own at 1.185 V to
+1.215 V. Run `make model CORNER=tt` to fit it at one corner and print its error at each
+temperature.
+
+The model also draws 1,000 mismatch samples at 27 C (seed 1) from the kit's own mismatch
+parameters: the threshold spread of the input pair and of the load mirror (with the load's share
+taken from the gains that the offset bench measures), the saturation current and beta of each
+PNP unit, and the body and head of each resistor segment. Its sigma is 6.30 mV. At tt, the
+transistor-level circuit gives 6.98 mV in the CI run's 50 samples and 6.43 mV in the 300 samples
+of `make sweeps`. The amplifier's input stage is most of it, because its offset of about 0.53 mV
+sigma is multiplied by about 11. The planted fault that leaves one Q2 unit without its emitter
+drops both the transistors' VREF and the model's own VREF to 1.164 V at tt.
+
+## Layout
+
+![Drawn core](layout.png)
+
+The drawn core is 343 um by 100 um. Its 5 x 5 PNP array has Q1 in the centre, the eight units of
+Q2 around it and a ring of 16 dummies. R_A and R_A' are interleaved segment by segment on one
+centroid, with dummy segments at the row ends. The amplifier's input pair is a common-centroid
+array of six 20/20 um fingers a side with dummy fingers at the row ends, and C_F is one 100 um
+MIM plate. `signoff run signoff/mysbend_core.toml` passes DRC in KLayout's and Magic's rules, LVS
+in netgen and extraction in Magic. The amplifier, start-up and converter are not drawn.
+
+## Design limits
+
+- The base-current term is small on purpose, 10.2 mV at tt. beta of the pnp_05v5 spreads from
+  0.44 to 1.84 times its typical value over the kit's process sections, and the term follows
+  beta. With R_B of 15.4 kohm the weak-beta section (sf) moves VREF at 27 C by +7 mV, and a
+  larger term would take it out of the 1.185 V to 1.215 V window. The price is the curvature that
+  is left, so the temperature coefficient is 21.1 ppm/C at tt. The stretch target of 12 ppm/C is
+  missed, and a 45 mV term read 14.8 ppm/C before the skewed sections ruled it out.
+- While the start-up kick holds VP low during power-up, IREF runs near twice its value (19.7 uA at
+  14 us after the start of the ramp at tt). It settles within 2 us of the kick's release. Do not
+  rely on IREF before VREF has settled.
+- The output noise is set by the low-current input stage of the amplifier (see Noise). No row of
+  the specification limits it.
+- The amplifier, start-up and converter are simulated from their schematics with estimated wire
+  loads. Only the core is drawn and extracted.
+- Every figure is untrimmed. The trim pins and their procedure are not part of this release.
+
+The rows and items that are still open are listed in `signoff/pending`, which `make check`
+prints. At this release they are the stretch row tc_typical (21.1 ppm/C against 12) and the kick's
+IREF overdrive on power-up.
