@@ -135,7 +135,7 @@ Output noise density of VREF from ngspice's `.noise` at tt.
 ## RANGE edges
 
 A RANGE edge switches the cascode gates of three of the four output units, so IREF steps between
-10 uA and 40 uA while VP and VREF stay nearly still. The table gives the charge that IREF delivers
+10 uA and 40 uA while VP moves by 10 mV to 21 mV and VREF by a few mV at most. The table gives the charge that IREF delivers
 beyond an ideal step to its final value (positive where IREF overshoots) and the time until IREF
 stays within 1% of its final value. It comes from the whole bench of the CI run, in which RANGE
 is driven through 1 kohm with 5 ns edges.
@@ -163,10 +163,9 @@ IP holds no clock, so this analysis covers its noise in full. Before it reports 
 bench checks that the core's poly resistors make thermal noise (170 resistor parts do).
 
 At tt, VREF carries 178 uV rms in the band and 1.2 uV/rtHz at 1 kHz. The amplifier's input stage
-dominates it. In power, the NMOS mirror load of the first stage gives 134 uV rms, the PMOS input
+dominates it. Grouped by device, the NMOS mirror load of the first stage gives 134 uV rms, the PMOS input
 pair 81 uV rms, the PNPs 79 uV rms and the core resistors 33 uV rms. The core multiplies the input
-stage's noise by about 11 on its way to VO. Below 1 kHz the
-flicker noise of the load mirror and of the PNPs rises to 9 uV/rtHz at 10 Hz. The R_F and C_F
+stage's noise by about 11 on its way to VO. Below 1 kHz the flicker noise of the load mirror and of the PNPs rises to 9 uV/rtHz at 10 Hz. The R_F and C_F
 filter with the load capacitance rolls the density off above 50 kHz. If your ADC needs less, add
 an RC filter of your own at its reference input, since VREF drives only gates.
 
