@@ -26,6 +26,7 @@ class Mismatch:
     poly_body: float
     poly_head: float
     head_sheet: float
+    body_sheet: float
     pnp_bf: float
     pnp_is: float
 
@@ -58,6 +59,10 @@ def one(pattern, text, what):
     return float(found[0])
 
 
+def corner_factor(header):
+    return one(rf"(?im)^\s*\.param\s+corner_factor\s*=\s*({NUMBER})\s*$", Path(header).read_text(errors="replace"), "corner_factor in the header")
+
+
 def read_mismatch(header):
     """Read the mismatch sigmas from the model files that the header includes."""
     paths = included_files(header)
@@ -78,6 +83,14 @@ def read_mismatch(header):
     if not high_po:
         raise ModelError("models_resistors.spice defines no sky130_fd_pr__res_high_po")
     values["head_sheet"] = one(rf"rhead_ps\s*=\s*({NUMBER})", high_po[0], "rhead_ps of res_high_po")
+    sheets = [path for path in paths if re.fullmatch(r"parameters_res_\w+\.spice", path.name)]
+    if len(sheets) != 1:
+        raise ModelError(f"the header includes {len(sheets)} resistor parameter files, not one")
+    found = re.findall(rf"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}",
+                       sheets[0].read_text(errors="replace"))
+    if len(found) != 1:
+        raise ModelError(f"{sheets[0].name} does not give the sheet resistance of res_high_po as one nominal and corner term")
+    values["body_sheet"] = float(found[0][0]) + corner_factor(header) * float(found[0][1])
     return Mismatch(**values)
 
 

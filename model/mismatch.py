@@ -32,10 +32,9 @@ def draw(rng, layout, mismatch, gains, divider, samples):
     if gains.pair_gm <= 0 or gains.load_gm <= 0:
         raise ModelError("the offset bench gave a transconductance that is not positive")
 
-    # Head and body shares of a segment, in squares of body sheet
-    # The body sheet is the kit's 300 ohm a square (res_high_po), so the head's share is its sheet over that.
+    # Head resistance of a segment, in squares of body sheet
     def head_share(width):
-        return mismatch.head_sheet / 300.0 / (width + 0.1558)
+        return mismatch.head_sheet / mismatch.body_sheet / (width + 0.1558)
 
     sigma = {name: chain_sigma(layout.chains[chain], mismatch, head_share)
              for name, chain in (("r_a", "ra"), ("r_a_prime", "rap"), ("r_1", "r1"), ("r_b", "rb"), ("r_7", "r7"), ("r_8", "r8"))}

@@ -261,9 +261,11 @@ class Kit(unittest.TestCase):
             self.fail(f"the kit's models are missing from {KIT}")
         with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
             header = Path(folder, "header.spice")
-            header.write_text("".join(f".include {KIT / name}\n" for name in ("models_global.spice", "models_bjt.spice", "models_resistors.spice")))
+            names = ("parameters_res_nom.spice", "models_global.spice", "models_bjt.spice", "models_resistors.spice")
+            header.write_text(".param corner_factor=1\n" + "".join(f".include {KIT / name}\n" for name in names))
             mismatch = read_mismatch(header)
             self.assertAlmostEqual(mismatch.pmos_vth, 0.012, delta=1e-9)
+            self.assertAlmostEqual(mismatch.body_sheet, 325.0, delta=1e-9)
             self.assertAlmostEqual(mismatch.pnp_is, 0.13 * 1.662e-2, delta=1e-9)
             header.write_text(f".include {KIT / 'models_global.spice'}\n.include {Path(folder, 'nokit.spice')}\n")
             with self.assertRaises(ModelError):

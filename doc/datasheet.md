@@ -198,7 +198,7 @@ temperature.
 The model also draws 1,000 mismatch samples at 27 C (seed 1) from the kit's own mismatch
 parameters: the threshold spread of the input pair and of the load mirror (with the load's share
 taken from the gains that the offset bench measures), the saturation current and beta of each
-PNP unit, and the body and head of each resistor segment. Its sigma is 6.30 mV. At tt, the
+PNP unit, and the body and head of each resistor segment. Its sigma is 6.29 mV at tt. At tt, the
 transistor-level circuit gives 6.98 mV in the CI run's 50 samples and 6.43 mV in the 300 samples
 of `make sweeps`. The amplifier's input stage is most of it, because its offset of about 0.53 mV
 sigma is multiplied by about 11. The planted fault that leaves one Q2 unit without its emitter

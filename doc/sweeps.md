@@ -75,7 +75,7 @@ The vref run (`signoff sim sweeps/mysbend_sweeps.toml vref --corner tt --samples
 |---|---|---|---|---|---|
 | VREF, transistors | vref | 300 | 1.1982 V | 6.43 mV | 1.1820 V |
 | Range ratio, transistors | ratio | 300 | 3.9977 | 0.43% of the mean | 4.0418 |
-| VREF, model | model | 1000 | 1.1977 V | 6.30 mV |  |
+| VREF, model | model | 1000 | 1.1977 V | 6.29 mV |  |
 
 At tt, the model run's .noise analysis gives VREF an output noise of 178.2 uV rms from 10 Hz to 100 kHz, and 1199 nV/rtHz at 1 kHz.
 
