@@ -1,6 +1,6 @@
 * Mysbend voltage-to-current converter
 
-.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE
+.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3
 
 * Unit resistor, 120 kohm
 xr1 rtop r1 VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm segment, w=1 keeps the capacitance at rtop low
@@ -25,6 +25,10 @@ xunit3_main unit3_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as
 xunit3_cascode IREF unit3_gate unit3_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ matches the input cascode
 xunit4_main unit4_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
 xunit4_cascode IREF unit4_gate unit4_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ matches the input cascode
+
+* Curvature current I3 into the core's E3, one whole unit
+xi3_main i3_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
+xi3_cascode E3 cascode_bias i3_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ holds I3 against VDD, 1% of I3 is about 1 mV of VREF
 
 * Range logic
 xrange_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ minimum 5 V inverter
