@@ -2,25 +2,48 @@
 
 .subckt mysbend_amplifier VDD VSS VP TAIL DP DN G2 VO
 
-* First-stage tail, 0.2 unit of the VP mirror
-xtail TAIL VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6 ad=14.4 as=14.4 pd=49.2 ps=49.2
+* First-stage tail
+xtail TAIL VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ 0.5 unit, the pair's thermal noise falls with its current
 
 * First-stage NMOS mirror load
-* 40/20, against 20/20, took the VREF mismatch sigma from 8.1 to 7.5 mV; the first stage's gain is near 290
-xload_dn DN DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=24 as=24 pd=81.2 ps=81.2
-xload_dp DP DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=24 as=24 pd=81.2 ps=81.2
+* Wide for weak inversion, over nine 8 kohm segments of 0.19 V, so gm R is 3.4 at 27 C and the
+* load's offset and noise reach the input divided by about four
+xload_dn DN DN sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=10 ad=96 as=96 pd=321.2 ps=321.2
+xload_dp DP DN sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=10 ad=96 as=96 pd=321.2 ps=321.2
+xrdn_1 sdn rdn_1 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_2 rdn_1 rdn_2 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_3 rdn_2 rdn_3 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_4 rdn_3 rdn_4 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_5 rdn_4 rdn_5 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_6 rdn_5 rdn_6 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_7 rdn_6 rdn_7 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_8 rdn_7 rdn_8 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdn_9 rdn_8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_1 sdp rdp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_2 rdp_1 rdp_2 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_3 rdp_2 rdp_3 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_4 rdp_3 rdp_4 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_5 rdp_4 rdp_5 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_6 rdp_5 rdp_6 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_7 rdp_6 rdp_7 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_8 rdp_7 rdp_8 VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrdp_9 rdp_8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
 
 * Second stage
-* M6 sinks 2.5 units less the core and divider, about 11 uA
-* 80/2 outsinks the output-stage load at full gate drive, so VO cannot latch near VDD with VP low
-xm6 VO G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
+* M6 runs in strong inversion, so its overdrive matches the load's 0.19 V drop and G2 sits at DN.
+* It is not degenerated, because a degenerated M6 tops out below what the output-stage load sources
+* at a low VP, which leaves a second operating point with VO near VDD.
+xm6 VO G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=2 ad=4.2 as=4.2 pd=15.2 ps=15.2
 * output-stage load, 2.5 units, so that M6 keeps several uA at the fast corner
 xload_out VO VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=300 l=6 ad=180 as=180 pd=601.2 ps=601.2
 
 * Miller compensation
-* 2 pF puts the loop crossing near 80 kHz; R_Z of about 9 kohm, above 1/gm6, moves the zero to the left half-plane
-xcc G2 zero sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xrz zero VO VSS sky130_fd_pr__res_high_po w=1 l=27
+* 4 pF holds the crossing near 40 kHz with the pair's gm at 0.5 unit; R_Z of 43 kohm, above 1/gm6, keeps the zero in the left half-plane
+xcc G2 zero sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrz_1 zero rz_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xrz_2 rz_1 rz_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xrz_3 rz_2 rz_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
+xrz_4 rz_3 VO VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 
 * Estimated wire loads
 cwg2 G2 VSS 10f
