@@ -154,7 +154,7 @@ def fit_resistor(temp_c, ohms):
 
 @dataclass
 class Polynomial:
-    """A quantity as a cubic in T - T0, for the divider ratio and the amplifier's offset."""
+    """A quantity as a polynomial in T - T0, for the I3 copy and the amplifier's offset."""
     coefficients: tuple
     residual: float
 

@@ -96,12 +96,19 @@ def read_mismatch(header):
 
 @dataclass
 class Layout:
-    """The core's device counts and sizes, read from its schematic."""
+    """Device counts and sizes of the core, the amplifier's load and the converter's I3 copy, from the schematics."""
     q1_units: int
     q2_units: int
+    q3_units: int
     pair_fingers: int
     pair_area: float
     load_area: float
+    load_source: str
+    degeneration: list
+    load_parts: list
+    copy_area: float
+    unit_area: float
+    unit_resistor: list
     chains: dict
 
 
@@ -128,16 +135,32 @@ def size(words, name):
     raise ModelError(f"instance {words[0]} gives no {name}")
 
 
-def read_layout(core_schematic, amplifier_schematic):
-    """Count the core's PNP units, pair fingers and resistor segments, and size the amplifier's load."""
+def series_chain(resistors, start, end, where):
+    """The segments of the series chain of resistors from node start to node end, in order."""
+    segments, names, node, previous = [], [], start.lower(), None
+    while node != end.lower():
+        touching = [words for words in resistors if node in (words[1].lower(), words[2].lower()) and words[0] != previous]
+        if len(touching) != 1:
+            raise ModelError(f"{where}: node {node} joins {len(touching)} resistors on its way to {end}, not one")
+        words = touching[0]
+        segments.append((size(words, "w"), size(words, "l")))
+        names.append(words[0])
+        previous = words[0]
+        node = words[2].lower() if words[1].lower() == node else words[1].lower()
+        if len(segments) > len(resistors):
+            raise ModelError(f"{where}: the chain from {start} does not reach {end}")
+    return segments, names
+
+
+def read_layout(core_schematic, amplifier_schematic, converter_schematic):
+    """Count the core's PNP units, pair fingers and resistor segments, and size the amplifier's load and the I3 copy."""
     core = instances(core_schematic)
     pnps = [words for words in core if words[4].lower() == PNP_UNIT.lower()]
-    q1 = [words for words in pnps if words[3].upper() == "A" and words[2].lower() == "base"]
-    q2 = [words for words in pnps if words[3].upper() == "E2" and words[2].lower() == "base"]
+    units = {emitter: [words for words in pnps if words[3].upper() == emitter and words[2].lower() == "base"] for emitter in ("A", "E2", "E3")}
     pair_a = [words for words in core if len(words) > 5 and words[5].lower().startswith("sky130_fd_pr__pfet") and words[2].upper() == "A"]
     pair_b = [words for words in core if len(words) > 5 and words[5].lower().startswith("sky130_fd_pr__pfet") and words[2].upper() == "B"]
-    if not q1 or not q2 or not pair_a or len(pair_a) != len(pair_b):
-        raise ModelError(f"{core_schematic} does not hold Q1, Q2 and an even input pair")
+    if not all(units.values()) or not pair_a or len(pair_a) != len(pair_b):
+        raise ModelError(f"{core_schematic} does not hold Q1, Q2, Q3 and an even input pair")
 
     # Group the resistor segments by chain
     chains = {}
@@ -146,12 +169,37 @@ def read_layout(core_schematic, amplifier_schematic):
             match = re.fullmatch(r"x(r[a-z0-9]+)_\d+", words[0].lower())
             if match and match[1] != "rd":
                 chains.setdefault(match[1], []).append((size(words, "w"), size(words, "l")))
-    for chain in ("ra", "rap", "r1", "rb", "r7", "r8"):
+    for chain in ("ra", "rap", "r1", "rb", "r7", "r8", "rnla", "rnlb"):
         if chain not in chains:
             raise ModelError(f"{core_schematic} has no segments of {chain}")
 
-    loads = [words for words in instances(amplifier_schematic) if words[0].lower() == "xload_dp"]
-    if len(loads) != 1:
-        raise ModelError(f"{amplifier_schematic} does not hold one xload_dp")
-    pair_area = size(pair_a[0], "w") * size(pair_a[0], "l")
-    return Layout(len(q1), len(q2), len(pair_a), pair_area, size(loads[0], "w") * size(loads[0], "l"), chains)
+    # Follow the load's source through its degeneration, if it has one
+    amplifier = instances(amplifier_schematic)
+    loads = {name: [words for words in amplifier if words[0].lower() == name] for name in ("xload_dp", "xload_dn")}
+    if any(len(found) != 1 for found in loads.values()):
+        raise ModelError(f"{amplifier_schematic} does not hold one xload_dp and one xload_dn")
+    load = loads["xload_dp"][0]
+    resistors = [words for words in amplifier if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_high_po"]
+    degeneration, names = [], []
+    if load[3].upper() != "VSS":
+        degeneration, names = series_chain(resistors, load[3], "VSS", amplifier_schematic)
+        other, other_names = series_chain(resistors, loads["xload_dn"][0][3], "VSS", amplifier_schematic)
+        if sorted(other) != sorted(degeneration):
+            raise ModelError(f"{amplifier_schematic}: the two loads have different degenerations")
+        names += other_names
+
+    # Size the I3 copy against the converter's input unit, and R_U
+    converter = instances(converter_schematic)
+    devices = {name: [words for words in converter if words[0].lower() == name] for name in ("xi3_main", "xinput_main")}
+    if any(len(found) != 1 for found in devices.values()):
+        raise ModelError(f"{converter_schematic} does not hold one xi3_main and one xinput_main")
+    unit_resistor = [(size(words, "w"), size(words, "l")) for words in converter
+                     if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_high_po"]
+    if not unit_resistor:
+        raise ModelError(f"{converter_schematic} holds no segments of R_U")
+
+    def area(words):
+        return size(words, "w") * size(words, "l")
+
+    return Layout(len(units["A"]), len(units["E2"]), len(units["E3"]), len(pair_a), area(pair_a[0]), area(load), load[3], degeneration,
+                  ["xload_dp", "xload_dn", *names], area(devices["xi3_main"][0]), area(devices["xinput_main"][0]), unit_resistor, chains)

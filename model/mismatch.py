@@ -7,12 +7,30 @@ import numpy as np
 from model import ModelError
 from model.bandgap import Deviation, operating_point
 
+CHAINS = (("r_a", "ra"), ("r_a_prime", "rap"), ("r_1", "r1"), ("r_b", "rb"), ("r_nl_a", "rnla"), ("r_nl_b", "rnlb"),
+          ("r_7", "r7"), ("r_8", "r8"))
+
 
 @dataclass
 class Gains:
-    """Small-signal gains of the amplifier's input stage, from the offset bench."""
+    """Small-signal gains of the amplifier's input stage and of the I3 copy, from the model's benches."""
     pair_gm: float
     load_gm: float
+    load_gmbs: float = 0.0
+    load_current: float = 1.0
+    degeneration_v: float = 0.0
+    copy_gm_over_id: float = 0.0
+
+    @property
+    def load_effective_gm(self):
+        """The load's gm seen through its source degeneration, with the body effect of the raised source."""
+        resistance = self.degeneration_v / self.load_current
+        return self.load_gm / (1 + (self.load_gm + self.load_gmbs) * resistance)
+
+    @property
+    def degeneration_share(self):
+        """Gate-referred shift of the load per relative change of its degeneration."""
+        return (self.load_gm + self.load_gmbs) / self.load_gm * self.degeneration_v
 
 
 def chain_sigma(segments, mismatch, head_share):
@@ -27,42 +45,46 @@ def chain_sigma(segments, mismatch, head_share):
     return np.sqrt(variance) / total
 
 
-def draw(rng, layout, mismatch, gains, divider, samples):
+def draw(rng, layout, mismatch, gains, samples):
     """Draw every part's deviation, one row a sample."""
-    if gains.pair_gm <= 0 or gains.load_gm <= 0:
-        raise ModelError("the offset bench gave a transconductance that is not positive")
+    if gains.pair_gm <= 0 or gains.load_gm <= 0 or gains.load_current <= 0:
+        raise ModelError("the offset bench gave a transconductance or a load current that is not positive")
+    if gains.copy_gm_over_id <= 0:
+        raise ModelError("the copy bench gave the I3 copy a gm/ID that is not positive")
 
     # Head resistance of a segment, in squares of body sheet
     def head_share(width):
         return mismatch.head_sheet / mismatch.body_sheet / (width + 0.1558)
 
-    sigma = {name: chain_sigma(layout.chains[chain], mismatch, head_share)
-             for name, chain in (("r_a", "ra"), ("r_a_prime", "rap"), ("r_1", "r1"), ("r_b", "rb"), ("r_7", "r7"), ("r_8", "r8"))}
+    sigma = {name: chain_sigma(layout.chains[chain], mismatch, head_share) for name, chain in CHAINS}
+    degeneration = chain_sigma(layout.degeneration, mismatch, head_share) if layout.degeneration else 0.0
+    unit_resistor = chain_sigma(layout.unit_resistor, mismatch, head_share)
     pair_vth = mismatch.pmos_vth / np.sqrt(layout.pair_area) / np.sqrt(layout.pair_fingers)
     load_vth = mismatch.nmos_vth / np.sqrt(layout.load_area)
+    load_gain = gains.load_effective_gm / gains.pair_gm
+    copy_vth = mismatch.pmos_vth * np.sqrt(1 / layout.copy_area + 1 / layout.unit_area)
 
     rows = []
     for _ in range(samples):
-        r_7 = sigma["r_7"] * rng.standard_normal()
-        r_8 = sigma["r_8"] * rng.standard_normal()
-        offset = (pair_vth * (rng.standard_normal() - rng.standard_normal())
-                  + gains.load_gm / gains.pair_gm * load_vth * (rng.standard_normal() - rng.standard_normal()))
+        load = load_vth * (rng.standard_normal() - rng.standard_normal())
+        load += gains.degeneration_share * degeneration * (rng.standard_normal() - rng.standard_normal())
+        offset = pair_vth * (rng.standard_normal() - rng.standard_normal()) + load_gain * load
+
+        # Move I3 by the copy's VTH against the input unit, and by R_U against R1
+        copy = gains.copy_gm_over_id * copy_vth * rng.standard_normal() - unit_resistor * rng.standard_normal()
         rows.append(Deviation(
             saturation1=mismatch.pnp_is * rng.standard_normal(layout.q1_units).mean(),
             saturation2=mismatch.pnp_is * rng.standard_normal(layout.q2_units).mean(),
+            saturation3=mismatch.pnp_is * rng.standard_normal(layout.q3_units).mean(),
             base1=mismatch.pnp_bf * rng.standard_normal(layout.q1_units).mean(),
             base2=mismatch.pnp_bf * rng.standard_normal(layout.q2_units).mean(),
-            r_a=sigma["r_a"] * rng.standard_normal(),
-            r_a_prime=sigma["r_a_prime"] * rng.standard_normal(),
-            r_1=sigma["r_1"] * rng.standard_normal(),
-            r_b=sigma["r_b"] * rng.standard_normal(),
-            divider=(1 - divider) * (r_8 - r_7),
-            offset=offset))
+            base3=mismatch.pnp_bf * rng.standard_normal(layout.q3_units).mean(),
+            copy=copy, offset=offset,
+            **{name: sigma[name] * rng.standard_normal() for name, _ in CHAINS}))
     return rows
 
 
 def samples(core, layout, mismatch, gains, count=1000, seed=1, temp_c=27.0):
     """VREF of count mismatch samples at one temperature, with a fixed seed."""
     rng = np.random.default_rng(seed)
-    deviations = draw(rng, layout, mismatch, gains, core.divider.at(temp_c), count)
-    return np.array([operating_point(core, temp_c, deviation).vref for deviation in deviations])
+    return np.array([operating_point(core, temp_c, deviation).vref for deviation in draw(rng, layout, mismatch, gains, count)])

@@ -18,7 +18,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 UNMODELLED = re.compile(r"\.xdut\.xconverter\.xrange_(low|high)_[np]\.")
 
 GROUPS = [
-    ("amplifier load mirror", re.compile(r"\.xdut\.xamplifier\.xload_d[np]\.")),
     ("amplifier second stage and compensation", re.compile(r"\.xdut\.xamplifier\.")),
     ("core input pair", re.compile(r"^onoise_total\.m\.xdut\.xcore\.")),
     ("core PNPs", re.compile(r"^onoise_total_q\.xdut\.xcore\.")),
@@ -63,7 +62,10 @@ def leaves(totals):
             if name != "onoise_total" and not any(other.startswith(name + ".") or other.startswith(name + "_") for other in names if other != name)}
 
 
-def analyse(summary, density, band):
+def analyse(summary, density, band, load_parts=("xload_dp", "xload_dn")):
+    """Integrate the noise density and sum each group of devices, with the amplifier's load and its degeneration as one group."""
+    load = re.compile(rf"\.xdut\.xamplifier\.({'|'.join(re.escape(name.lower()) for name in load_parts)})\.")
+    patterns = [("amplifier first-stage load", load), *GROUPS]
     totals = device_totals(summary)
     try:
         _, (frequency, spectrum) = read_record(density, 2, scale="frequency")
@@ -98,7 +100,7 @@ def analyse(summary, density, band):
     for name, value in parts.items():
         if name in unmodelled:
             continue
-        label = next(label for label, pattern in GROUPS if pattern.search(name))
+        label = next(label for label, pattern in patterns if pattern.search(name))
         grouped[label] = grouped.get(label, 0.0) + value ** 2
     groups = sorted(((label, float(np.sqrt(power))) for label, power in grouped.items()), key=lambda item: -item[1])
     return Noise(band, total, float(np.interp(np.log10(1e3), np.log10(frequency), spectrum)), groups, len(making), unmodelled)

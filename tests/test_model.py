@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from model import ModelError
-from model.bandgap import Core, operating_point, vref
+from model.bandgap import Core, Deviation, operating_point, vref
 from model.bench import record
 from model.fit import T0, T0_C, Emitter, Gain, Polynomial, Resistor, fit_emitter, fit_gain, fit_polynomial, fit_resistor, thermal_voltage
 from model.kit import read_layout, read_mismatch
+from model.mismatch import Gains
 from model.noise import analyse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,14 +27,50 @@ def ideal_veb(temps, vg0, veb0, eta, current0=5e-6, scale=1.0):
     return vg0 - (vg0 - veb0) * t / T0 - (eta - 1) * vt * np.log(t / T0) + vt * np.log(scale), current0 * scale * t / T0
 
 
-def ideal_core(r_b=15e3, offset=0.0, beta=15.0):
-    """A core of ideal parts whose answer is known in closed form when R_B and the offset are zero."""
+def ideal_core(r_b=15e3, offset=0.0, beta=15.0, r_nl=1e15, r_7=0.0, r_1=10e3, r_a=95e3, current3=10e-6, eta=4.0):
+    """A core of ideal parts whose answer is known in closed form when R_B, the offset and 1/R_NL are zero.
+
+    Q1 runs at its own reference current and Q3 at its own when I3 is current3, so I_NL is zero at T0
+    once the copy's VREF is the core's own VREF at T0.
+    """
     vt0 = float(thermal_voltage(T0_C))
-    resistor = Resistor(10e3, 0.0, 0.0, 0.0)
-    return Core(q1=Emitter(1.17, 0.65, 4.0, 5e-6, 1.0, 0.0), q2=Emitter(1.17, 0.65 - vt0 * np.log(8), 4.0, 5e-6, 1.0, 0.0),
-                gain1=Gain(beta, 0.0, 0.0, 5e-6, 0.0, 0.0), gain2=Gain(beta, 0.0, 0.0, 5e-6, 0.0, 0.0),
-                r_a=Resistor(95e3, 0.0, 0.0, 0.0), r_a_prime=Resistor(95e3, 0.0, 0.0, 0.0), r_1=resistor,
-                r_b=Resistor(r_b, 0.0, 0.0, 0.0), divider=Polynomial((0.96,), 0.0), offset=Polynomial((offset,), 0.0))
+    current1 = vt0 * np.log(8) / r_1
+    ideal = Resistor(r_1, 0.0, 0.0, 0.0)
+    core = Core(q1=Emitter(1.17, 0.65, eta, current1, 1.0, 0.0), q2=Emitter(1.17, 0.65 - vt0 * np.log(8), eta, current1, 1.0, 0.0),
+                q3=Emitter(1.17, 0.65, eta, current3, 1.0, 0.0),
+                gain1=Gain(beta, 0.0, 0.0, 5e-6, 0.0, 0.0), gain2=Gain(beta, 0.0, 0.0, 5e-6, 0.0, 0.0), gain3=Gain(beta, 0.0, 0.0, 10e-6, 0.0, 0.0),
+                r_a=Resistor(r_a, 0.0, 0.0, 0.0), r_a_prime=Resistor(r_a, 0.0, 0.0, 0.0), r_1=ideal, r_b=Resistor(r_b, 0.0, 0.0, 0.0),
+                r_nl_a=Resistor(r_nl, 0.0, 0.0, 0.0), r_nl_b=Resistor(r_nl, 0.0, 0.0, 0.0),
+                r_7=Resistor(r_7, 0.0, 0.0, 0.0), r_8=Resistor(300e3, 0.0, 0.0, 0.0),
+                copy=Polynomial((current3,), 0.0), offset=Polynomial((offset,), 0.0))
+    for _ in range(3):
+        core.copy_vref = operating_point(core, T0_C).vref
+    return core
+
+
+def curvature_core(r_nl, current3, eta=4.0, r_a=90e3, vg0=1.17, veb0=0.65):
+    """An ideal core without base current or offset whose R1 puts VREF's slope at T0 to zero.
+
+    At T0, VEB1 falls by (VG0 - VEB0)/T0 + (eta - 1) k/q, the R1 term rises by (R_A/R1) (k/q) ln 8 and the
+    R_NL term by (R_A/D) k/q, with D = R_NL + 2 VT0/I3.
+    """
+    vt0 = float(thermal_voltage(T0_C))
+    span = r_nl + 2 * vt0 / current3
+    r_1 = r_a * np.log(8) / ((vg0 - veb0) / vt0 + eta - 1 - r_a / span)
+    return ideal_core(r_b=0.0, beta=1e12, r_nl=r_nl, r_1=r_1, r_a=r_a, current3=current3, eta=eta)
+
+
+def second_derivative(core, step=2.0):
+    """d2 VREF / dT2 at T0 from the model, by central differences."""
+    low, middle, high = vref(core, [T0_C - step, T0_C, T0_C + step])
+    return (high - 2 * middle + low) / step ** 2
+
+
+def t_ln_t(core):
+    """The coefficient of VT ln(T/T0) in a fit of the model's VREF over TEMPS to a + b (T - T0) + c VT ln(T/T0)."""
+    t = TEMPS + 273.15
+    basis = np.column_stack([np.ones_like(t), t - T0, thermal_voltage(TEMPS) * np.log(t / T0)])
+    return float(np.linalg.lstsq(basis, vref(core, TEMPS), rcond=None)[0][2])
 
 
 class EmitterFit(unittest.TestCase):
@@ -125,12 +162,12 @@ class PassiveFits(unittest.TestCase):
 class CoreEquations(unittest.TestCase):
     def test_closed_form_without_base_current_or_offset(self):
         print("\n  solving the ideal core against its closed form", flush=True)
-        core = ideal_core(r_b=0.0, beta=1e9)
+        core = ideal_core(r_b=0.0, beta=1e9, r_7=2.7e3)
         for temp in (-40.0, 27.0, 125.0):
             vt = float(thermal_voltage(temp))
             current = vt * np.log(8) / 10e3
-            veb1 = float(core.q1(temp, current))
-            expected = 0.96 * (veb1 + 95e3 / 10e3 * vt * np.log(8))
+            tap = float(core.q1(temp, current)) + 95e3 * current
+            expected = tap * (1 + 2.7e3 / 300e3) + 2.7e3 * 2 * current
             self.assertAlmostEqual(operating_point(core, temp).vref, expected, delta=1e-7)
 
     def test_offset_sign(self):
@@ -141,10 +178,42 @@ class CoreEquations(unittest.TestCase):
         expected = (junction + 95e3) * ((1 + junction / 95e3) / 10e3 + 1 / 95e3)
         self.assertAlmostEqual((shifted.vo - quiet.vo) / -10e-6, expected, delta=0.01)
 
+    def test_offset_gain_through_the_pair(self):
+        print("\n  checking the offset's gain through R_NL against the small-signal circuit", flush=True)
+        r_a, r_1, r_nl = 95e3, 10e3, 30e3
+        core = ideal_core(r_b=0.0, beta=1e9, r_nl=r_nl)
+        quiet = operating_point(core, T0_C)
+        shifted = operating_point(core, T0_C, Deviation(offset=10e-6))
+
+        # Solve the small-signal core for v1 = dVEB1, v3 = dVEB3 and dVO, with I3 following VO
+        vt = float(thermal_voltage(T0_C))
+        g1, g3 = quiet.current1 / vt, (quiet.current3 + quiet.nonlinear_a + quiet.nonlinear_b) / vt
+        g2 = quiet.current2 / vt / (1 + quiet.current2 / vt * r_1)
+        follow = quiet.current3 / quiet.vref
+        offset = 1.0
+        matrix = [[-2 / r_nl, g3 + 2 / r_nl, -follow],
+                  [r_a * (g1 - g2), 0.0, 0.0],
+                  [-1 - r_a * (g1 + 1 / r_nl), r_a / r_nl, 1.0]]
+        right = [-offset / r_nl, -offset - r_a * g2 * offset - offset * r_a / r_nl, 0.0]
+        _, _, gain = np.linalg.solve(matrix, right)
+        self.assertLess(gain, -15)
+        self.assertAlmostEqual((shifted.vo - quiet.vo) / 10e-6 / gain, 1.0, delta=0.01)
+
+    def test_i3_moves_vref_through_the_pair(self):
+        # 0.1% more I3 lowers VO by (R_A/D) VT 1e-3 / (1 + (R_A/D) VT / VREF), with D = R_NL + 2 VT/I3
+        r_a, r_nl = 95e3, 30e3
+        core = ideal_core(r_b=0.0, beta=1e9, r_nl=r_nl)
+        quiet = operating_point(core, T0_C)
+        shifted = operating_point(core, T0_C, Deviation(copy=1e-3))
+        vt = float(thermal_voltage(T0_C))
+        term = r_a / (r_nl + 2 * vt / quiet.current3) * vt
+        expected = -term * np.log1p(1e-3) / (1 + term / quiet.vref)
+        self.assertAlmostEqual((shifted.vref - quiet.vref) / expected, 1.0, delta=0.01)
+
     def test_base_term(self):
         bare = operating_point(ideal_core(r_b=0.0), T0_C)
         loaded = operating_point(ideal_core(r_b=15e3), T0_C)
-        expected = 15e3 * (bare.current1 + bare.current2) / 16.0
+        expected = 15e3 * (bare.current1 + bare.current2 + bare.current3) / 16.0
         self.assertAlmostEqual((loaded.vo - bare.vo) / expected, 1.0, delta=0.05)
 
     def test_agreement_catches_a_doubled_base_resistor(self):
@@ -155,6 +224,51 @@ class CoreEquations(unittest.TestCase):
     def test_agreement_catches_a_swapped_offset(self):
         transistors = vref(ideal_core(offset=200e-6), TEMPS)
         self.assertGreater(np.max(np.abs(vref(ideal_core(offset=-200e-6), TEMPS) - transistors)), 2e-3)
+
+
+class Curvature(unittest.TestCase):
+    """VEB's -(eta - 1) VT ln(T/T0) against the R_NL term's (R_A/D) VT ln(T/T0), with D = R_NL + 2 VT0/I3."""
+
+    ETA = 4.0
+    R_A = 90e3
+
+    def r_nl(self, current3):
+        """R_NL that puts R_A / (R_NL + 2 VT0/I3) at eta - 1."""
+        return self.R_A / (self.ETA - 1) - 2 * float(thermal_voltage(T0_C)) / current3
+
+    def test_uncorrected_core_keeps_veb_curvature(self):
+        print("\n  fitting the T ln T term of an ideal core without R_NL", flush=True)
+        core = curvature_core(1e15, 1e-3, self.ETA, self.R_A)
+        self.assertAlmostEqual(t_ln_t(core) / -(self.ETA - 1), 1.0, delta=0.01)
+        scale = float(thermal_voltage(T0_C)) / T0 ** 2
+        self.assertAlmostEqual(second_derivative(core) / scale / -(self.ETA - 1), 1.0, delta=0.01)
+
+    def test_r_nl_cancels_the_curvature(self):
+        # I3 of 1 mA makes 2 VT/I3 small beside R_NL, so the first-order rule holds
+        print("  cancelling the T ln T term with R_A / (R_NL + 2 VT/I3) = eta - 1", flush=True)
+        core = curvature_core(self.r_nl(1e-3), 1e-3, self.ETA, self.R_A)
+        self.assertLess(abs(t_ln_t(core)), 0.03 * (self.ETA - 1))
+        scale = float(thermal_voltage(T0_C)) / T0 ** 2
+        self.assertLess(abs(second_derivative(core)) / scale, 0.03 * (self.ETA - 1))
+
+    def test_half_r_nl_turns_the_curvature_over(self):
+        core = curvature_core(self.r_nl(1e-3) / 2, 1e-3, self.ETA, self.R_A)
+        self.assertGreater(t_ln_t(core), 0.5 * (self.ETA - 1))
+        self.assertGreater(second_derivative(core), 0.0)
+
+    def test_emitter_resistance_takes_its_share(self):
+        # At 10 uA, Q3's 2 VT/I3 grows with T, so the term's curvature at T0 is (R_A/D) (R_NL/D)^2 VT0/T0^2,
+        # and the loop through I3 divides VREF's curvature by 1 + (R_A/D) VT0/VREF.
+        print("  checking Q3's emitter resistance share at 10 uA", flush=True)
+        current3 = 10e-6
+        r_nl = self.r_nl(current3)
+        core = curvature_core(r_nl, current3, self.ETA, self.R_A)
+        vt0 = float(thermal_voltage(T0_C))
+        span = r_nl + 2 * vt0 / current3
+        expected = (self.R_A / span * (r_nl / span) ** 2 - (self.ETA - 1)) * vt0 / T0 ** 2
+        expected /= 1 + self.R_A / span * vt0 / operating_point(core, T0_C).vref
+        self.assertLess(expected, -0.1 * (self.ETA - 1) * vt0 / T0 ** 2)
+        self.assertAlmostEqual(second_derivative(core) / expected, 1.0, delta=0.02)
 
 
 class Records(unittest.TestCase):
@@ -219,6 +333,15 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(found.density_1khz, 1e-6, delta=1e-12)
         self.assertEqual(found.groups[0][0], "core resistors")
 
+    def test_degeneration_joins_the_load(self):
+        self.summary({"onoise_total_r.xdut.xcore.x1.x0.rbody_thermal": "1e-4",
+                      "onoise_total.m.xdut.xamplifier.xload_dp.m.id": "3e-4",
+                      "onoise_total_r.xdut.xamplifier.xsource_dp_1.rbody_thermal": "4e-4",
+                      "onoise_total_r.xdut.xamplifier.xrz_1.rbody_thermal": "2e-4"})
+        found = analyse(self.folder / "parts.txt", self.folder / "density.txt", (10.0, 1e5), ["xload_dp", "xload_dn", "xsource_dp_1"])
+        self.assertEqual(found.groups[0][0], "amplifier first-stage load")
+        self.assertAlmostEqual(found.groups[0][1], 5e-4, delta=1e-12)
+
     def test_silent_resistors_fail(self):
         self.summary({"onoise_total_r.xdut.xcore.x1.x0.rbody_thermal": "0", "onoise_total_r.xdut.xcore.x2.x0.rbody_thermal": "0"})
         with self.assertRaises(ModelError):
@@ -249,12 +372,62 @@ class Noise(unittest.TestCase):
             analyse(self.folder / "parts.txt", self.folder / "density.txt", (10.0, 1e5))
 
 
+AMPLIFIER = """* Test amplifier
+.subckt test_amplifier VDD VSS VP TAIL DP DN G2 VO
+xload_dn DN DN {dn} VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10
+xload_dp DP DN {dp} VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10
+{resistors}
+.ends test_amplifier
+"""
+
+
 class Kit(unittest.TestCase):
+    CORE, AMPLIFIER, CONVERTER = (ROOT / "cells" / f"mysbend_{name}.spice" for name in ("core", "amplifier", "converter"))
+
+    def amplifier(self, folder, dn="VSS", dp="VSS", resistors=""):
+        path = Path(folder, "amplifier.spice")
+        path.write_text(AMPLIFIER.format(dn=dn, dp=dp, resistors=resistors))
+        return path
+
     def test_layout_counts(self):
-        layout = read_layout(ROOT / "cells" / "mysbend_core.spice", ROOT / "cells" / "mysbend_amplifier.spice")
-        self.assertEqual((layout.q1_units, layout.q2_units, layout.pair_fingers), (1, 8, 6))
-        self.assertEqual(len(layout.chains["ra"]), 20)
+        print("\n  counting the core's devices and the I3 copy", flush=True)
+        layout = read_layout(self.CORE, self.AMPLIFIER, self.CONVERTER)
+        self.assertEqual((layout.q1_units, layout.q2_units, layout.q3_units, layout.pair_fingers), (1, 8, 2, 6))
+        self.assertEqual({name: len(layout.chains[name]) for name in ("ra", "rap", "r1", "rb", "rnla", "rnlb", "r7", "r8")},
+                         {"ra": 14, "rap": 14, "r1": 2, "rb": 2, "rnla": 6, "rnlb": 6, "r7": 1, "r8": 28})
         self.assertEqual(layout.pair_area, 400.0)
+        self.assertEqual((layout.copy_area, layout.unit_area, len(layout.unit_resistor)), (720.0, 720.0, 8))
+
+    def test_load_without_degeneration(self):
+        with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
+            layout = read_layout(self.CORE, self.amplifier(folder), self.CONVERTER)
+        self.assertEqual((layout.load_source.upper(), layout.degeneration, layout.load_area), ("VSS", [], 400.0))
+        self.assertEqual(layout.load_parts, ["xload_dp", "xload_dn"])
+
+    def test_degenerated_load(self):
+        chain = "\n".join(f"xsource_{side}_{index} {start} {end} VSS sky130_fd_pr__res_high_po w=1.41 l=20"
+                          for side in ("dn", "dp") for index, (start, end) in enumerate(((f"s{side}", f"{side}_1"), (f"{side}_1", "VSS")), 1))
+        with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
+            layout = read_layout(self.CORE, self.amplifier(folder, "sdn", "sdp", chain), self.CONVERTER)
+        self.assertEqual(layout.load_source, "sdp")
+        self.assertEqual(layout.degeneration, [(1.41, 20.0), (1.41, 20.0)])
+        self.assertEqual(len(layout.load_parts), 6)
+
+    def test_branched_or_unequal_degeneration_fails(self):
+        branched = ("xa sdp dp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20\nxb dp_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20\n"
+                    "xc dp_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20\nxd sdn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20")
+        unequal = "xa sdp VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20\nxd sdn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30"
+        with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
+            for resistors in (branched, unequal):
+                with self.assertRaises(ModelError):
+                    read_layout(self.CORE, self.amplifier(folder, "sdn", "sdp", resistors), self.CONVERTER)
+
+    def test_degenerated_gain(self):
+        # gm / (1 + (gm + gmbs) R) with R = 0.2 V / 1 uA
+        gains = Gains(pair_gm=20e-6, load_gm=40e-6, load_gmbs=10e-6, load_current=1e-6, degeneration_v=0.2)
+        self.assertAlmostEqual(gains.load_effective_gm, 40e-6 / 11, delta=1e-12)
+        self.assertAlmostEqual(gains.degeneration_share, 0.25, delta=1e-12)
+        self.assertEqual(Gains(pair_gm=20e-6, load_gm=40e-6).load_effective_gm, 40e-6)
 
     def test_mismatch_from_the_kit(self):
         if not KIT.is_dir():

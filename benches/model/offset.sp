@@ -38,7 +38,10 @@ option temp=27
 op
 let offset_quiet = v(offset)
 let load_gm = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[gm]
-print offset_quiet load_gm
+let load_gmbs = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let load_id = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[id]
+let load_source_v = $load_source
+print offset_quiet load_gm load_gmbs load_id load_source_v
 alter iinject dc = 1n
 op
 let offset_injected = v(offset)

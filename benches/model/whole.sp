@@ -18,9 +18,9 @@ xload VLOAD 0 VREF IREF bench_loads cload=10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.vo) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.base)
+save v(vref) v(xdut.vo) v(xdut.xcore.tap) v(xdut.xcore.a) v(xdut.e3) v(xdut.xcore.base)
 dc temp $sweep
-wrdata whole.txt v(vref) v(xdut.vo) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.base)
+wrdata whole.txt v(vref) v(xdut.vo) v(xdut.xcore.tap) v(xdut.xcore.a) v(xdut.e3) v(xdut.xcore.base)
 .endc
 
 .end
