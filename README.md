@@ -106,15 +106,20 @@ Open items, rows that are not met and parts that are not built yet are listed in
 ## Model
 
 `model/` is the bandgap's equations in Python (numpy and scipy). The model bench
-(`python3 -m model.bench`, a command bench of signoff/mysbend.toml) runs four block benches of its
-own from `benches/model/` at the corner, each with the core that signoff gives it, so the extracted
-core when its layout key is set. They give R_A, R_A', R1, R_B and the divider over temperature,
-VEB and beta of Q1 and of Q2 at their own branch currents, and the amplifier's input offset with
-its inputs held. The model solves the core's operating point from those fits at every temperature
-point of the tc bench and compares VREF with a run of the whole circuit over the same points. It
-also draws 1,000 mismatch samples from the kit's own mismatch parameters, and reads the output
-noise of VREF from `.noise` after checking that the core's poly resistors make noise. The fitting
-code has known-answer tests in `tests/test_model.py`. The planted fault
+(`python3 -m model.bench`, a command bench of signoff/mysbend.toml) runs five block benches of its
+own from `benches/model/` at the corner, each with the cells that signoff gives it, so the extracted
+core when its layout key is set. They give the core's resistors over temperature (R_A, R_A', R1,
+R_B, both R_NL, R7 and R8), I3 from the converter with its VREF held at 1.2 V and its copy feeding
+Q3, VEB and beta of Q1 and of Q2 at their own branch currents and of Q3 at I3, and the amplifier's
+input offset with its inputs held. The model solves the core's operating point from those fits at
+every temperature point of the tc bench, with I3 scaled by the model's own VREF, and compares VREF
+with a run of the whole circuit over the same points. It also draws 1,000 mismatch samples at
+27 C from the kit's own mismatch parameters (the input pair, the first-stage load and its
+degeneration when the amplifier has one, the PNPs, every resistor chain, and the I3 copy against
+the converter's input unit), and reads the output noise of VREF from `.noise` after checking that
+the core's poly resistors make noise. The model's benches use the core's internal nodes tap, A, B,
+E2 and base, so the drawn core must keep them as labels. The equations and fits have known-answer
+tests in `tests/test_model.py`, among them the curvature that R_NL cancels in an ideal core. The planted fault
 `tests/faults/q2_emitter_open.patch` leaves one Q2 unit without its emitter in both the core's
 schematic and its layout script. It is entered twice in signoff/mysbend.toml, and it takes VREF at
 27 C and the model's own VREF both to about 1.164 V.
