@@ -8,16 +8,16 @@ Mysbend loop gain of the bandgap and converter loops
 .subckt open_core_loop VDD VSS RANGE VREF IREF VO_DRIVE VO
 xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
 xamplifier VDD VSS VP TAIL G2 DN G2 VO_DRIVE mysbend_amplifier
-xstartup VDD VSS VO VP G2 mysbend_startup
-xconverter VDD VSS VREF RANGE IREF VP VP E3 mysbend_converter
+xstartup VDD VSS VO VP G2 RUN mysbend_startup
+xconverter VDD VSS VREF RANGE IREF VP VP E3 RUN mysbend_converter
 .ends open_core_loop
 
 * Converter loop open at VP, the converter amplifier's output on the drive side
 .subckt open_converter_loop VDD VSS RANGE VREF IREF VP_DRIVE VP
 xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
 xamplifier VDD VSS VP TAIL G2 DN G2 VO mysbend_amplifier
-xstartup VDD VSS VO VP G2 mysbend_startup
-xconverter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 mysbend_converter
+xstartup VDD VSS VO VP G2 RUN mysbend_startup
+xconverter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN mysbend_converter
 .ends open_converter_loop
 
 * Supplies and RANGE levels

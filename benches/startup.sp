@@ -16,12 +16,19 @@ xdut VDD 0 RANGE VREF IREF_OUT mysbend
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 
+* Copy on a steady supply for the operating point at full supply, because the operating point
+* is found by a pseudo-transient that sees the ramp's value at time zero
+vsteady VDD_STEADY 0 {vdd}
+xsteady VDD_STEADY 0 RANGE VREF_STEADY IREF_STEADY_OUT mysbend
+viref_steady IREF_STEADY_OUT IREF_STEADY 0
+xload_steady VLOAD 0 VREF_STEADY IREF_STEADY bench_loads cload=10p
+
 .control
-save v(vref)
+save v(vref) v(vref_steady)
 
 * Take the operating point at the full supply
 op
-let vref_op = v(vref)
+let vref_op = v(vref_steady)
 print vref_op
 
 * Power up and write the record

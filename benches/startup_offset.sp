@@ -17,29 +17,38 @@ xdut VDD 0 RANGE VREF IREF_OUT mysbend
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 
+* Copy on a steady supply for the operating point at full supply, because the operating point
+* is found by a pseudo-transient that sees the ramp's value at time zero
+vsteady VDD_STEADY 0 {vdd}
+xsteady VDD_STEADY 0 RANGE VREF_STEADY IREF_STEADY_OUT mysbend
+viref_steady IREF_STEADY_OUT IREF_STEADY 0
+xload_steady VLOAD 0 VREF_STEADY IREF_STEADY bench_loads cload=10p
+
 * Offset asked for, read back by the control section
 voffset offset_request 0 {offset}
 roffset offset_request 0 1meg
 
 .control
-save v(vref) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(vref) v(vref_steady) v(xsteady.xcore.a) v(xsteady.xcore.b)
 let target = @voffset[dc]
 let trial = 0.002
-let base = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let base = @m.xsteady.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 
 * Find the shift of the mirror load that moves V(A) - V(B) by the offset asked for
 op
 let shifted = base + trial
+alter @m.xsteady.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shifted
 alter @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shifted
 op
-let slope = ((op2.v(xdut.xcore.a) - op2.v(xdut.xcore.b)) - (op1.v(xdut.xcore.a) - op1.v(xdut.xcore.b))) / trial
+let slope = ((op2.v(xsteady.xcore.a) - op2.v(xsteady.xcore.b)) - (op1.v(xsteady.xcore.a) - op1.v(xsteady.xcore.b))) / trial
 let shifted = base + target / slope
+alter @m.xsteady.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shifted
 alter @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&shifted
 
 * Take the operating point with the offset
 op
-let offset_mv = ((op3.v(xdut.xcore.a) - op3.v(xdut.xcore.b)) - (op1.v(xdut.xcore.a) - op1.v(xdut.xcore.b))) * 1000
-let vref_op = v(vref)
+let offset_mv = ((op3.v(xsteady.xcore.a) - op3.v(xsteady.xcore.b)) - (op1.v(xsteady.xcore.a) - op1.v(xsteady.xcore.b))) * 1000
+let vref_op = v(vref_steady)
 print offset_mv vref_op
 
 * Power up and write the record only once the offset is the one asked for

@@ -10,6 +10,6 @@
 .subckt mysbend VDD VSS RANGE VREF IREF
 xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
 xamplifier VDD VSS VP TAIL G2 DN G2 VO mysbend_amplifier
-xstartup VDD VSS VO VP G2 mysbend_startup
-xconverter VDD VSS VREF RANGE IREF VP VP E3 mysbend_converter
+xstartup VDD VSS VO VP G2 RUN mysbend_startup
+xconverter VDD VSS VREF RANGE IREF VP VP E3 RUN mysbend_converter
 .ends mysbend

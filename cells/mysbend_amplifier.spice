@@ -30,10 +30,10 @@ xrdp_8 rdp_7 rdp_8 VSS sky130_fd_pr__res_high_po w=1.41 l=34
 xrdp_9 rdp_8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
 
 * Second stage
-* M6 runs in strong inversion, so its overdrive matches the load's 0.19 V drop and G2 sits at DN.
-* It is not degenerated, because a degenerated M6 tops out below what the output-stage load sources
-* at a low VP, which leaves a second operating point with VO near VDD.
-xm6 VO G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=2 ad=4.2 as=4.2 pd=15.2 ps=15.2
+* 80/2 outsinks the output-stage load at full gate drive, so VO cannot latch near VDD with VP low.
+* It is neither degenerated nor matched to the load, so G2 sits about 0.2 V below DN and the first
+* stage carries a systematic offset near 0.6 mV, which the divider absorbs.
+xm6 VO G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
 * output-stage load, 2.5 units, so that M6 keeps several uA at the fast corner
 xload_out VO VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=300 l=6 ad=180 as=180 pd=601.2 ps=601.2
 

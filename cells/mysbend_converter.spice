@@ -1,6 +1,6 @@
 * Mysbend voltage-to-current converter
 
-.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3
+.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN
 
 * Unit resistor, 120 kohm
 xr1 rtop r1 VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm segment, w=1 keeps the capacitance at rtop low
@@ -28,7 +28,8 @@ xunit4_cascode IREF unit4_gate unit4_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l
 
 * Curvature current I3 into the core's E3, one whole unit
 xi3_main i3_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
-xi3_cascode E3 cascode_bias i3_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ holds I3 against VDD, 1% of I3 is about 1 mV of VREF
+xi3_cascode i3_out cascode_bias i3_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ holds I3 against VDD, 1% of I3 is about 1 mV of VREF
+xi3_switch E3 RUN i3_out VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ series switch, its gate at VDD in operation leaves more than 1.8 V of drive above E3
 
 * Range logic
 xrange_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ minimum 5 V inverter

@@ -1,6 +1,6 @@
 * Mysbend start-up
 
-.subckt mysbend_startup VDD VSS VO VP G2
+.subckt mysbend_startup VDD VSS VO VP G2 RUN
 
 * Starved pull-up, 0.1 to 0.3 uA over the corners without any bias
 xpu1 VDD VSS pu1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04
@@ -19,8 +19,14 @@ xdet kick VO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 
 
 * Kick on VP, 4 to 9 uA, pulls 10 pF of VP decoupling down within a few us
 xkvp VP kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.36 as=0.36 pd=2.4 ps=2.4
-* Kick on G2, 3 to 6 uA, outruns the 2 uA that the first stage can source
-xkg2 G2 kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04
+* Kick on G2, about 70 uA, outruns the first stage, whose half-unit tail runs near 45 uA at a kicked VP
+xkg2 G2 kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* RUN, high once the kick has let go
+* I3 is switched off while the kick acts, because a kicked I3 lifts A above B through R_NL and the
+* first stage, biased from the kicked VP, then holds G2 high against the G2 kick with VO near 0.35 V.
+xrun_n RUN kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ small, to load the starved kick node little
+xrun_p RUN kick VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ matches xrun_n
 
 * Estimated wire loads
 cwkick kick VSS 5f

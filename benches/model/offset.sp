@@ -27,6 +27,9 @@ iinject 0 xdut.g2 dc 0
 
 .control
 set num_threads=1
+* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
+* this self-biased circuit with its start-up at a point that the sweep cannot continue from
+optran 0 0 0 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 dc temp $sweep
