@@ -49,7 +49,7 @@ xqd24 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Divider on the amplifier's output
 * The core hangs from the tap, so VO = V(tap) (1 + R7/R8) plus R7 times the core's current
-xr7_1 VO tap VSS sky130_fd_pr__res_high_po w=1.41 l=27.51 $ 2.7 kohm, sets VREF at 27 C, about 3 mV low at tt
+xr7_1 VO tap VSS sky130_fd_pr__res_high_po w=1.41 l=23.67 $ 2.7 kohm, sets VREF at 27 C, about 3 mV low at tt
 xr8_1 tap r8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6 $ 28 segments, 302 kohm, draws 4 uA
 xr8_2 r8_1 r8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 xr8_3 r8_2 r8_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
@@ -81,34 +81,34 @@ xr8_28 r8_27 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 
 * Branch resistors from the tap, w = 1.41 um segments in series
 * R_A and R_A' carry I = VT ln 8 / R1 each, and their ratio to R1 sets the PTAT gain near 7.9
-xra_1 tap ra_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33 $ 14 segments of 6.04 kohm; the length sets the zero-TC point near 45 C
-xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_5 ra_4 ra_5 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_6 ra_5 ra_6 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_7 ra_6 ra_7 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_8 ra_7 ra_8 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_9 ra_8 ra_9 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_10 ra_9 ra_10 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_11 ra_10 ra_11 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_12 ra_11 ra_12 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xra_14 ra_13 A VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_1 tap rap_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33 $ matches R_A segment for segment
-xrap_2 rap_1 rap_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_3 rap_2 rap_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_4 rap_3 rap_4 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_5 rap_4 rap_5 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_6 rap_5 rap_6 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_7 rap_6 rap_7 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_8 rap_7 rap_8 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_9 rap_8 rap_9 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_10 rap_9 rap_10 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_11 rap_10 rap_11 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_12 rap_11 rap_12 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_13 rap_12 rap_13 VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
-xrap_14 rap_13 B VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
+xra_1 tap ra_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85 $ 14 segments of 6.04 kohm; the length sets the zero-TC point near 45 C
+xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_5 ra_4 ra_5 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_6 ra_5 ra_6 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_7 ra_6 ra_7 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_8 ra_7 ra_8 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_9 ra_8 ra_9 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_10 ra_9 ra_10 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_11 ra_10 ra_11 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_12 ra_11 ra_12 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xra_14 ra_13 A VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_1 tap rap_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85 $ matches R_A segment for segment
+xrap_2 rap_1 rap_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_3 rap_2 rap_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_4 rap_3 rap_4 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_5 rap_4 rap_5 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_6 rap_5 rap_6 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_7 rap_6 rap_7 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_8 rap_7 rap_8 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_9 rap_8 rap_9 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_10 rap_9 rap_10 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_11 rap_10 rap_11 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_12 rap_11 rap_12 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_13 rap_12 rap_13 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
+xrap_14 rap_13 B VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
 
 * R1 sets 5 uA a branch at 27 C
 xr1_1 B r1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.1 $ 2 segments of 5.38 kohm
@@ -148,10 +148,10 @@ xrf_10 rf_9 VREF VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
 xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Dummy segments at the ends of the resistor rows, shorted to VSS
-xrd_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=22.33
+xrd_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
 xrd_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.5
 xrd_3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=43.0
-xrd_4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=27.51
+xrd_4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.67
 
 * Amplifier input pair, common-centroid, well on TAIL
 * six 20/20 fingers a side, against four, took the VREF mismatch sigma from 7.5 to 5.9 mV; the pair stays in weak inversion
