@@ -10,23 +10,26 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # Resistor groups: start net, end net, segments, body length (um)
 RESISTORS = {
-    "ra": ("VO", "A", 20, 20.95),
-    "rap": ("VO", "B", 20, 20.95),
+    "ra": ("tap", "A", 14, 22.33),
+    "rap": ("tap", "B", 14, 22.33),
     "r1": ("B", "E2", 2, 22.1),
-    "rb": ("base", "VSS", 3, 21.0),
-    "r7": ("VO", "tap", 2, 27.5),
+    "rnla": ("A", "E3", 6, 20.95),
+    "rnlb": ("B", "E3", 6, 20.95),
+    "rb": ("base", "VSS", 2, 15.5),
+    "r7": ("VO", "tap", 1, 27.51),
     "r8": ("tap", "VSS", 28, 45.6),
-    "rf": ("tap", "VREF", 10, 43.0),
+    "rf": ("VO", "VREF", 10, 43.0),
 }
 
 # PNP units: role and emitter net, bottom row first
 PNP_UNITS = [
-    [("dummy", "VSS")] * 5,
-    [("dummy", "VSS"), ("q2", "E2"), ("q2", "E2"), ("q2", "E2"), ("dummy", "VSS")],
-    [("dummy", "VSS"), ("q2", "E2"), ("q1", "A"), ("q2", "E2"), ("dummy", "VSS")],
-    [("dummy", "VSS"), ("q2", "E2"), ("q2", "E2"), ("q2", "E2"), ("dummy", "VSS")],
-    [("dummy", "VSS")] * 5,
+    [("dummy", "VSS")] * 7,
+    [("dummy", "VSS")] * 2 + [("q2", "E2"), ("q2", "E2"), ("q2", "E2")] + [("dummy", "VSS")] * 2,
+    [("dummy", "VSS"), ("q3", "E3"), ("q2", "E2"), ("q1", "A"), ("q2", "E2"), ("q3", "E3"), ("dummy", "VSS")],
+    [("dummy", "VSS")] * 2 + [("q2", "E2"), ("q2", "E2"), ("q2", "E2")] + [("dummy", "VSS")] * 2,
+    [("dummy", "VSS")] * 7,
 ]
+BASE_EXIT = (4, 3)
 
 # Input pair rows: gate nets, then source and drain nets, bottom row first
 PAIR_ROWS = [
@@ -44,9 +47,10 @@ LAYERS = {
     "rpm": (86, 20),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5)}
+BUS_LABELS = ["VO", "VSS", "VREF", "E3", "tap", "A", "B", "E2", "base"]
 
 # Met2 buses in the channel between the resistor rows, top first, and the pair's met3 risers
-BUS_ORDER = ["A", "E2", "B", "base", "VO", "VSS", "tap", "VREF"]
+BUS_ORDER = ["E3", "A", "E2", "B", "base", "VO", "VSS", "tap", "VREF"]
 RISER_ORDER = ["A", "TAIL", "B", "DP", "DN"]
 
 MIM_SIZE = 100.0
@@ -55,12 +59,14 @@ RES_WIDTH = 1.41
 RES_PITCH = 1.91
 HEAD = 2.08
 PNP_PITCH = 6.44
+STRAP_OFFSET = 0.5
 PAIR_PITCH = 23.3
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("mysbend_core")
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+drawn = set()
 bus_taps = {net: [] for net in BUS_ORDER}
 BUS_Y = {}
 RISER_X = {}
@@ -73,7 +79,10 @@ def snap(value):
 def box(layer, x1, y1, x2, y2):
     x1, x2 = sorted((snap(x1), snap(x2)))
     y1, y2 = sorted((snap(y1), snap(y2)))
-    top.shapes(index[layer]).insert(db.DBox(x1, y1, x2, y2))
+    # Skip exact repeats, such as a dummy's contact that is also its run's
+    if (layer, x1, y1, x2, y2) not in drawn:
+        drawn.add((layer, x1, y1, x2, y2))
+        top.shapes(index[layer]).insert(db.DBox(x1, y1, x2, y2))
 
 
 def square(layer, x, y, size):
@@ -188,6 +197,7 @@ def resistor_row(segments, x0, y_near, direction):
             for offset in (0.255, 0.965):
                 box("licon", left + offset, y(slot[0]), left + offset + 0.19, y(slot[1]))
         if near == far == "VSS":
+            mcon(centre(position), y(-HEAD / 2))
             mcon(centre(position), y(length + HEAD / 2))
             vwire("met1", centre(position), y(-HEAD / 2), y(length + HEAD / 2), 0.3)
 
@@ -209,14 +219,21 @@ def resistor_row(segments, x0, y_near, direction):
                 if len(run) > 1:
                     box("li", x0 + run[0] * RES_PITCH, y(start), x0 + run[-1] * RES_PITCH + RES_WIDTH, y(stop))
             if net in BUS_Y:
-                # A port net at the far end must reach a dummy, whose strap takes it to the near end
-                assert not is_far or all(segments[run[-1]][1] == segments[run[-1]][2] for run in runs), net
-                if not is_far:
-                    for run in runs:
+                for run in runs:
+                    if not is_far:
                         mcon(centre(run[0]), middle)
                         vwire("met1", centre(run[0]), middle, BUS_Y[net], 0.3)
                         via1(centre(run[0]), BUS_Y[net])
                         bus_taps[net].append(centre(run[0]))
+                    elif not any(segments[position][1] == segments[position][2] for position in run):
+                        # A far end with no dummy beside it gets a strap of its own, drawn off the
+                        # segment's centre line to clear the near head's contact and wire
+                        assert segments[run[0]][1] in BUS_Y, net
+                        x = centre(run[0]) + STRAP_OFFSET
+                        mcon(x, middle)
+                        vwire("met1", x, middle, BUS_Y[net], 0.3)
+                        via1(x, BUS_Y[net])
+                        bus_taps[net].append(x)
             else:
                 for before, after in zip(runs, runs[1:]):
                     mcon(centre(before[-1]), middle)
@@ -271,21 +288,23 @@ def pnp_array(x0, y0):
         if (i, j + 1) in active:
             box("met1", *at(i, j, 3.0, 5.395), *at(i, j, 3.7, PNP_PITCH + 1.305))
 
-    # E2 comb: a spine in column 1 and a tooth through each row that holds E2 units
-    spine_x = at(1, 0, 1.6, 0)[0]
+    # E2 comb: a spine in the first E2 column and a tooth through each row that holds E2 units
+    columns = [i for row in PNP_UNITS for i, (_, net) in enumerate(row) if net == "E2"]
+    spine_x = at(min(columns), 0, 1.6, 0)[0]
     rows = sorted({j for j, row in enumerate(PNP_UNITS) for _, net in row if net == "E2"})
     for j in rows:
         ends = [at(i, j, 3.35, 0)[0] for i, (_, net) in enumerate(PNP_UNITS[j]) if net == "E2"]
         hwire("met2", at(0, j, 0, 1.6)[1], spine_x - 0.16, max(ends) + 0.16, 0.32)
-    spine_top = at(1, 4, 0, 3.35)[1]
+    top_row = len(PNP_UNITS) - 1
+    spine_top = at(0, top_row, 0, 3.35)[1]
     vwire("met2", spine_x, at(0, rows[0], 0, 1.45)[1], spine_top, 0.32)
     riser("E2", spine_x, spine_top)
 
     # Base and VSS exits
-    via1(*at(3, 3, 3.35, 5.575))
-    riser("base", *at(3, 3, 3.35, 5.575))
-    via1(*at(0, 4, 3.35, 3.35))
-    riser("VSS", *at(0, 4, 3.35, 3.35))
+    via1(*at(*BASE_EXIT, 3.35, 5.575))
+    riser("base", *at(*BASE_EXIT, 3.35, 5.575))
+    via1(*at(0, top_row, 3.35, 3.35))
+    riser("VSS", *at(0, top_row, 3.35, 3.35))
 
 
 # Input pair
@@ -388,8 +407,8 @@ def mim(x0, y0, size):
     bus_taps["VREF"].append(COLUMN_X - 0.5)
 
 
-upper = [dummy("rap")] + interleave("rap", "ra") + chain("r1") + chain("rb") + [dummy("rb")]
-lower = [dummy("rf")] + chain("rf", reverse=True) + chain("r8") + chain("r7", reverse=True) + [dummy("r7")]
+upper = [dummy("ra")] + interleave("rap", "ra") + chain("r1") + interleave("rnla", "rnlb") + chain("rb") + [dummy("rb")]
+lower = [dummy("rf")] + chain("rf", reverse=True) + chain("r7") + chain("r8") + [dummy("r7")]
 
 # Place the rows round the channel, the PNP array below its right end, the pair beyond
 lower_near = 2.74 + HEAD + max(length for length, _, _ in lower)
@@ -398,7 +417,7 @@ for k, net in enumerate(reversed(BUS_ORDER)):
 upper_near = BUS_Y[BUS_ORDER[0]] + 3.0 + HEAD
 pnp_origin = (snap(COLUMN_X + max(len(upper), len(lower)) * RES_PITCH + 2.23), BUS_Y["VREF"] - 34.0)
 for k, net in enumerate(RISER_ORDER):
-    RISER_X[net] = pnp_origin[0] + 5 * PNP_PITCH + 2.55 + k
+    RISER_X[net] = pnp_origin[0] + len(PNP_UNITS[0]) * PNP_PITCH + 2.55 + k
 pair_origin = (RISER_X["A"] + 6.88, BUS_Y["B"] - 2 * PAIR_PITCH - 9.4)
 
 print("drawing resistor rows")
@@ -417,8 +436,8 @@ mim(0.0, 0.0, MIM_SIZE)
 # Channel buses and port labels
 for net, xs in bus_taps.items():
     hwire("met2", BUS_Y[net], min(xs) - 0.3, max(xs) + 0.3, 0.5)
-for net in ("VO", "VSS", "VREF"):
-    label("met2", net, min(bus_taps[net]) + 1.0, BUS_Y[net])
+for net in BUS_LABELS:
+    label("met2", net, min(bus_taps[net]), BUS_Y[net])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
