@@ -33,10 +33,11 @@ copy of that unit from the gate line VP. The start-up pulls VP and G2 low with a
 passes 0.75 V to 1.13 V (depending on corner and temperature), and then draws only its starved
 pull-up current.
 
-The core is drawn (`layout/mysbend_core.py`, 343 um x 100 um). Its 5 x 5 PNP array has Q1 in the
-centre, Q2's eight units around it and a ring of 16 dummies. R_A and R_A' are interleaved on one
-centroid in a row of w = 1.41 um segments, the input pair is a common-centroid array of six 20/20
-fingers a side with dummy fingers, and C_F is one 100 um MIM plate.
+The core is drawn (`layout/mysbend_core.py`, 354 um x 100 um). Its 7 x 5 PNP array has Q1 in the
+centre, Q2's eight units around it, Q3's two units on either side of that ring and 24 dummies. R_A
+and R_A' are interleaved on one centroid in a row of w = 1.41 um segments, and so are the two
+halves of R_NL. The input pair is a common-centroid array of six 20/20 fingers a side with dummy
+fingers, and C_F is one 100 um MIM plate.
 
 ![Drawn core](doc/layout.png)
 

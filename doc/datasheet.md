@@ -208,12 +208,13 @@ drops both the transistors' VREF and the model's own VREF to 1.164 V at tt.
 
 ![Drawn core](layout.png)
 
-The drawn core is 343 um by 100 um. Its 5 x 5 PNP array has Q1 in the centre, the eight units of
-Q2 around it and a ring of 16 dummies. R_A and R_A' are interleaved segment by segment on one
-centroid, with dummy segments at the row ends. The amplifier's input pair is a common-centroid
-array of six 20/20 um fingers a side with dummy fingers at the row ends, and C_F is one 100 um
-MIM plate. `signoff run signoff/mysbend_core.toml` passes DRC in KLayout's and Magic's rules, LVS
-in netgen and extraction in Magic. The amplifier, start-up and converter are not drawn.
+The drawn core is 354 um by 100 um. Its 7 x 5 PNP array has Q1 in the centre, the eight units of Q2
+around it, the two units of Q3 on either side of that ring and 24 dummies. R_A and R_A' are
+interleaved segment by segment on one centroid, as are the two halves of R_NL, with dummy segments
+at the row ends. The amplifier's input pair is a common-centroid array of six 20/20 um fingers a
+side with dummy fingers at the row ends, and C_F is one 100 um MIM plate. `signoff run
+signoff/mysbend_core.toml` passes DRC in KLayout's and Magic's rules, LVS in netgen and extraction
+in Magic. The amplifier, start-up and converter are not drawn.
 
 ## Design limits
 
