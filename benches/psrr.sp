@@ -22,6 +22,9 @@ save v(vref)
 
 * Sweep the supply over its range
 dc vsupply 2.7 3.6 0.02
+
+* Return to Newton first for the single operating points below
+optran 1 1 1 100n 1m 0
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 if vref_min gt 1.15 and vref_max lt 1.25

@@ -10,13 +10,13 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # Resistor groups: start net, end net, segments, body length (um)
 RESISTORS = {
-    "ra": ("tap", "A", 14, 22.33),
-    "rap": ("tap", "B", 14, 22.33),
+    "ra": ("tap", "A", 14, 22.85),
+    "rap": ("tap", "B", 14, 22.85),
     "r1": ("B", "E2", 2, 22.1),
     "rnla": ("A", "E3", 6, 20.95),
     "rnlb": ("B", "E3", 6, 20.95),
     "rb": ("base", "VSS", 2, 15.5),
-    "r7": ("VO", "tap", 1, 27.51),
+    "r7": ("VO", "tap", 1, 23.67),
     "r8": ("tap", "VSS", 28, 45.6),
     "rf": ("VO", "VREF", 10, 43.0),
 }

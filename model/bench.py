@@ -26,7 +26,7 @@ NOISE_BAND = (10.0, 100e3)
 SAMPLES, SEED = 1000, 1
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                            r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                           r"Unable to open input file|^Too (few|many) parameters for subcircuit|Transient op started|"
+                           r"Unable to open input file|^Too (few|many) parameters for subcircuit|Transient op failed|"
                            r"Too many iterations without convergence", re.M)
 
 

@@ -33,6 +33,9 @@ optran 0 0 0 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 dc temp $sweep
+
+* Return to Newton first for the single operating points below
+optran 1 1 1 100n 1m 0
 let vo_error = v(target) - v(xdut.vo)
 wrdata offset.txt v(offset) vo_error
 

@@ -12,6 +12,11 @@ note says otherwise.
   capacitor on the tap itself. The tap's own resistance is near 24 kohm, so a 3 us filter there
   would need about 125 pF. The series R_F drops 1 mV at the 10 nA that VREF may source.
 - M6 is 80/2 rather than the density match of the mirror load (see the latch below).
+- M6 stays 80/2 and undegenerated after the first-stage load was degenerated, where the plan
+  degenerates M6 in the inverse ratio of the currents. The first stage then carries a systematic
+  offset near 0.64 mV, which the divider absorbs (see the second curvature term below).
+- I3 is switched off while the start-up kick acts, by a series NMOS in the converter driven from
+  the start-up's new output RUN, rather than by a PMOS on I3's cascode gate.
 - The converter loop is broken at VP, the output of its amplifier, rather than at the top of R_U
   (see below).
 - The loop bench is a plain deck (`benches/loop.sp`). It places the four blocks itself in two
@@ -117,12 +122,81 @@ positive amplifier offset to lower VO by (1 + R_A/R1) times the offset, 10.5. Th
 Fix: the test holds the model to the small-signal answer of the ideal core, which it meets within
 0.01, and the amplifier's offset enters the model through the solved operating point.
 
+## The second curvature term and the quieter amplifier
+
+The runs named here are `signoff sim signoff/mysbend.toml BENCH --corner C --schematic` (and
+`signoff/mysbend_skew.toml` for sf and fs), some of them in a scratch copy of the project with the
+change named, which is not kept.
+
+**The R_NL pair raised the gain from the amplifier's offset to VREF to 16.9.** With six R_NL
+segments a side (30.8 kohm) and the first cut's amplifier, vref at tt read a mismatch sigma of
+10.2 mV over 50 samples against the 9 mV limit. Five segments gave a gain near 17.8 and four near
+19.2 for almost no gain in the box coefficient, because Q3's emitter resistance (2 VT / I3) divides
+the term and grows with temperature, so the curvature that reaches VREF goes as
+(R_A / D) (R_NL / D)^2 with D = R_NL + 2 VT0 / I3. Fix: six segments, and a first-stage NMOS load
+of 160/10 over nine 8 kohm segments (gm R of 3.4 at 27 C) with the tail at half a unit. The sigma
+reads 6.6 mV.
+
+**A degenerated M6 left a second operating point with VO near VDD.** With M6 degenerated in the
+inverse ratio of the currents, the operating point of the whole circuit at tt landed at VO 2.72 V,
+VP 1.41 V and G2 2.74 V. M6 topped out at 168 uA against the 217 uA of the output-stage load, and
+with VREF that high the converter's pair has no headroom to lift VP. The same M6 also moved G2 by
+about 100 mV over temperature, because M6 carries the output-stage load less the core's PTAT
+current (15 to 7.4 uA from -40 C to 125 C), and the first stage's gain of about 350 turned that
+into 0.6 mV at the input and a slope of 39.8 ppm/C at tt. A diode-stacked catcher beside M6
+leaked 6.6 uA at fs and left the DC sweeps unconverged. An undegenerated 7/2 M6, sized so that its
+overdrive matches the load's 0.19 V drop, latched at VO 2.67 V in most of the 50 mismatch samples
+of the ratio bench. Fix: M6 stays 80/2 as in the first cut. Its VGS sits about 0.23 V below DN,
+a systematic offset near 0.64 mV that moves VREF by -11 mV and varies by only 80 uV over
+temperature, and R_A and R7 are retuned for it.
+
+**A kicked I3 held VO at 0.35 V.** With the kick on, I3 runs several times its value and lifts A
+above B through R_NL. The first stage, its half-unit tail biased from the kicked VP near 45 uA,
+then held G2 high against the 3 to 6 uA kick on G2, so M6 held VO near 0.35 V. The tc sweep at tt
+found that state at 10 C and 50 C, and 3 of 50 mismatch samples of the ratio bench found it at
+27 C. Fix: a series NMOS in I3's path, driven by RUN, the start-up's inverted kick node, and a kick
+on G2 of 4/20 (about 70 uA).
+
+**The DC sweeps stopped at points that were not solutions.** With the new amplifier, Newton and its
+homotopies failed at most of the 34 points of the tc sweep at fs, and ngspice's last resort, a
+pseudo-transient of 10 us, returned VREF up to 60 mV from the operating point without a warning
+of its own. Fix: every whole-circuit DC sweep starts from a 300 us pseudo-transient
+(`optran 0 0 0 100n 300u 0`) and continues by Newton, and the configurations lengthen the last
+resort to 1 ms. The pseudo-transient sees a ramp's value at time zero, so the start-up benches take
+their operating point from a copy on a steady supply.
+
+**Start-up with a 2.2 mV offset read no figure.** At ff, -40 C, an offset of 2.2 mV moves VREF by
+37 mV with the gain of 16.9, outside the 3% band of the start-up bench, although the IP starts.
+2.2 mV was 4 sigma of the first cut's amplifier. Fix: the row takes 4 sigma of the new one, 1.6 mV
+(vref_sigma of 6.6 mV over the gain of 16.9, which counts every other mismatch as the amplifier's).
+
+**The model's first rule for R_NL left a third of the curvature.** The known-answer test first
+held that R_A / (R_NL + 2 VT / I3) = eta - 1 cancels the T ln T curvature at 10 uA, and the ideal
+core kept -1.06 of its -3. Q3's emitter resistance grows with temperature, so the rule holds only
+where 2 VT / I3 is negligible. Fix: the test checks the rule at an I3 of 1 mA, where it cancels and
+a halved R_NL turns the curvature over, and checks the exact form at 10 uA within 2%.
+
+**The model's offset test missed by 6%.** The ideal core of the test took I3 from its own operating
+point with the offset applied, which cut the small loop from VREF through I3. Fix: the offset is
+applied to the same core as a mismatch deviation.
+
+**The box coefficient stays above the plan's 8 ppm/C at tt.** Each attempt below was retuned in
+R_A and R7 for VREF at 27 C and equal ends, and run at all five corners.
+
+| Attempt | Change | tc (ppm/C), tt / ss / ff / sf / fs |
+|---|---|---|
+| 1 | M6 degenerated (288/2 over one load segment), output-stage load 3.5 units, catcher beside M6, R_A 14 x 25.02 um | 8.0 / 10.4 / 7.6 / 26.3 / no figure (DC sweep unconverged) |
+| 2 | M6 7/2 undegenerated, overdrive matched to the load's drop, output-stage load 2.5 units, R_A 14 x 23.09 um, R7 20.17 um | 10.1 / 12.5 / 10.0 / 25.4 / 19.6 |
+| 3 | M6 80/2, G2 kick 4/20, I3 switched by RUN, R_A 14 x 22.85 um, R7 23.67 um | ATTEMPT3 |
+
+Attempt 1 was dropped for its second operating point and attempt 2 for its latch in mismatch
+samples. Five R_NL segments a side with attempt 2's amplifier read 9.8 ppm/C at tt only, for a
+gain of about 18 from the offset. The residual is a symmetric bow of about 2 mV that the term at
+this I3 cannot reach, and sigma wins that conflict. At sf and fs the base-current term sets the
+coefficient, as before.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
   is held, IREF runs near twice its value (19.7 uA at 14 us in the whole bench at tt). It settles
   within 2 us of release.
-- The stretch row tc_typical reads 21.1 ppm/C at tt against 12. With the 45 mV term it read
-  14.8 ppm/C, and a larger R_B with a matching R_A did not lower it further (16.2 ppm/C with R_B 16%
-  larger). A larger term is ruled out by the skewed sections, so the row needs a curvature
-  correction that does not depend on beta.
