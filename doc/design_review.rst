@@ -189,3 +189,62 @@ read again by a reviewer who had no part in it. Findings 11 to 15 are serious, 1
      - Minor
      - The budget uses their 0.95th power, 0.44 and 1.84.
      - Benches vref and tc at sf and fs.
+
+Third review
+------------
+
+The plan of the second curvature term was read by a reviewer who had no part in it, with a
+scratch copy of its first cut on the schematic core. Findings 19 to 23 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - With the curvature cancelled, VEB plus the PTAT terms add up to about the bandgap voltage,
+       so the core's zero-TC top falls toward 1.15 V and the 0.958 divider would put VREF near
+       1.10 V.
+     - Serious
+     - The core hangs from the divider's tap. The amplifier drives VO at the top of R7, R_A and
+       R_A' start at the tap, and VREF is taken from VO through R_F.
+     - Benches vref and tc at all five corners, and row core_vref_27c of
+       ``signoff/mysbend_core.toml``.
+   * - 20
+     - While the kick holds VP low, I3 runs several times its value and lowers the core's balance
+       point, which could sit below the detector's release level, so the kick would never end.
+     - Serious
+     - I3 is switched off while the kick acts: a series NMOS in I3's path is driven by RUN, the
+       start-up's inverted kick node. A kicked I3 with the half-unit tail also held VO at 0.35 V
+       in a DC state (design notes), which the switch removes as well.
+     - Benches startup and startup_offset, and rows kick_hold (ss, -40 C) and kick_hold_skew
+       (fs, 125 C), which print the balance with the kick held against the release level.
+   * - 21
+     - The two R_NL join A and B through E3, so the amplifier's offset and noise reach VREF with
+       a gain near 17 rather than 11, and vref_sigma read 10.2 mV with the first cut's amplifier.
+     - Serious
+     - The first-stage load is 160/10 over nine 8 kohm segments (gm R of 3.4) and the tail is half
+       a unit. The pair's area did not need doubling.
+     - Row vref_sigma, and the project's rows vref_noise and tc_corrected with the fault
+       r_nl_open.
+   * - 22
+     - At half a unit, Q3's emitter resistance grows with temperature and undoes the term's own
+       T ln T.
+     - Serious
+     - I3 is a whole unit, and R_NL is sized from R_A / (R_NL + 2 VT / I3). The model's
+       known-answer test checks the exact form at 10 uA.
+     - Rows tc_typical and tc_corrected, supply_current, and ``tests/test_model.py``.
+   * - 23
+     - A degenerated M6 tops out below what the output-stage load sources at a low VP, so VO can
+       latch near VDD.
+     - Serious
+     - M6 is not degenerated. It stays 80/2, which outsinks the load, and the first stage's
+       systematic offset (about 0.64 mV) is absorbed by the divider. A degenerated M6 was tried and
+       latched (design notes).
+     - Row vo_recovery at tt, ss and ff and vo_recovery_skew at sf and fs, which hold VP at its
+       kicked level for 50 us and time VO's return, and row range_ratio_mismatch, whose 50
+       samples find any second operating point.

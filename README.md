@@ -21,17 +21,27 @@ capacitor cap_mim_m3_1.
                                                   ▼
 ```
 
-The core is a 1:8 pair of pnp_05v5 units with exponential curvature compensation. The amplifier
-holds the emitter nodes A and B equal, so I = VT ln 8 / R1 flows in each branch and
-VO = VEB1 + R_B 2I/beta(T) + (R_A/R1) VT ln 8. The base resistor R_B injects the beta(T)-dependent
-base current, about 10 mV at 27 C, whose convex shape cancels part of the concave T ln T term of
-VEB. The term is kept that small because beta spreads from 0.44 to 1.84 times its typical value
-over the kit's process sections, and VREF at 27 C moves with it. VREF is a divider tap of VO
-(about 0.958, with VO near 1.250 V) behind a 3 us RC filter. The converter forces VREF across R_U
-(about 120 kohm), so its unit current is VREF / R_U = 10 uA, and every bias current of the IP is a
-copy of that unit from the gate line VP. The start-up pulls VP and G2 low with a few uA until VO
-passes 0.75 V to 1.13 V (depending on corner and temperature), and then draws only its starved
-pull-up current.
+The core is a 1:8 pair of pnp_05v5 units with two curvature terms. The amplifier holds the
+emitter nodes A and B equal, so I = VT ln 8 / R1 flows in each branch, and the top of R_A sits at
+VEB1 + R_B (IB1 + IB2 + IB3) + (R_A/R1) VT ln 8 + (R_A/R_NL) VT ln((I1/I3)(IS3/IS1)). The base
+resistor R_B carries the PNPs' base currents, about 10 mV at 27 C, whose convex shape cancels part
+of the concave T ln T term of VEB. That term is kept small because beta spreads from 0.44 to 1.84
+times its typical value over the kit's process sections. The second term holds no beta. A third
+PNP, Q3 (two units on Q1's centroid, base on the shared base node), runs at I3, a whole unit
+current copied from VP, and two equal resistors R_NL join A and B to its emitter E3. I1 goes as
+T / R1 and I3 as 1 / R_U, with R1 and R_U of the same poly, so the last term is convex in T and
+free of the poly's spread. While the start-up kick acts, I3 is switched off through RUN, the
+start-up's inverted kick node.
+
+With both terms the core's zero-TC top sits near the bandgap voltage, so the core hangs from the
+divider's tap. The amplifier drives VO at the top of R7, R_A and R_A' start at the tap, and VREF is
+taken from VO behind a 3 us RC filter (R_F and C_F), so VREF = V(tap) (1 + R7/R8) plus R7 times
+the core's current. The amplifier's first-stage load is degenerated (gm R of 3.4), and its tail is
+half a unit, because R_NL raises the gain from the amplifier's offset and noise to VREF to about
+17. The converter forces VREF across R_U (about 120 kohm), so its unit current is VREF / R_U =
+10 uA, and every bias current of the IP is a copy of that unit from the gate line VP. The start-up
+pulls VP and G2 low until VO passes 0.75 V to 1.13 V (depending on corner and temperature), and
+then draws only its starved pull-up current.
 
 The core is drawn (`layout/mysbend_core.py`, 354 um x 100 um). Its 7 x 5 PNP array has Q1 in the
 centre, Q2's eight units around it, Q3's two units on either side of that ring and 24 dummies. R_A
