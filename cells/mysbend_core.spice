@@ -49,7 +49,7 @@ xqd24 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Divider on the amplifier's output
 * The core hangs from the tap, so VO = V(tap) (1 + R7/R8) plus R7 times the core's current
-xr7_1 VO tap VSS sky130_fd_pr__res_high_po w=1.41 l=23.67 $ 2.7 kohm, sets VREF at 27 C, about 3 mV low at tt
+xr7_1 VO tap VSS sky130_fd_pr__res_high_po w=1.41 l=23.67 $ 5.7 kohm, sets VREF at 27 C; the amplifier's systematic offset takes about 11 mV off the core's own figure
 xr8_1 tap r8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6 $ 28 segments, 302 kohm, draws 4 uA
 xr8_2 r8_1 r8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 xr8_3 r8_2 r8_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
@@ -80,8 +80,8 @@ xr8_27 r8_26 r8_27 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 xr8_28 r8_27 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 
 * Branch resistors from the tap, w = 1.41 um segments in series
-* R_A and R_A' carry I = VT ln 8 / R1 each, and their ratio to R1 sets the PTAT gain near 7.9
-xra_1 tap ra_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85 $ 14 segments of 6.04 kohm; the length sets the zero-TC point near 45 C
+* R_A and R_A' carry I = VT ln 8 / R1 each, and their ratio to R1, near 7.2, sets the PTAT gain
+xra_1 tap ra_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85 $ 14 segments of 5.55 kohm, 78 kohm; the length sets the zero-TC point near 45 C
 xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
 xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
 xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=1.41 l=22.85
@@ -116,7 +116,7 @@ xr1_2 r1_1 E2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.1
 
 * R_NL pair, from A and B to E3
 * Both carry (VEB1 - VEB3) / R_NL, so R_A and R_A' stay equal and the term adds R_A VT ln(T/T0) / (R_NL + 2 VT / I3)
-xrnla_1 A rnla_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95 $ 6 segments, 30.7 kohm; R_A / (R_NL + 2 VT / I3) near 2.3, about half of full correction, to hold the offset gain near 16
+xrnla_1 A rnla_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95 $ 6 segments, 30.7 kohm; R_A / (R_NL + 2 VT / I3) near 2.2 at 27 C, about half of full correction, to hold the offset gain near 17
 xrnla_2 rnla_1 rnla_2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 xrnla_3 rnla_2 rnla_3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 xrnla_4 rnla_3 rnla_4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
@@ -130,7 +130,7 @@ xrnlb_5 rnlb_4 rnlb_5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 xrnlb_6 rnlb_5 E3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 
 * R_B, shared base resistor of Q1, Q2 and Q3, gives a base-current term of about 10 mV at 27 C
-xrb_1 base rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.5 $ 2 segments, 7.7 kohm; half of the last value, because Q3's base current doubles the current through it
+xrb_1 base rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.5 $ 2 segments, 7.8 kohm; half of the last value, because Q3's base current doubles the current through it
 xrb_2 rb_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.5
 
 * VREF filter

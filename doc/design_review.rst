@@ -101,7 +101,8 @@ the table of results in the README.
        more at -40 C and 0.75 V or more at 125 C, at least 0.15 V above VEB. The core's own
        difference there is tens of mV, far above the offset.
      - Row startup_offset of the project's own configuration: start-up at ff, -40 C with a
-       4-sigma (2.2 mV) amplifier offset of each sign.
+       4-sigma amplifier offset of each sign (2.2 mV at first, 1.6 mV since the third review's
+       quieter amplifier).
    * - R2
      - Rows required on the extracted core are measured on the schematic, so a layout error of a
        few tenths of a mV at the amplifier input would go unseen.
@@ -246,5 +247,5 @@ scratch copy of its first cut on the schematic core. Findings 19 to 23 are serio
        systematic offset (about 0.64 mV) is absorbed by the divider. A degenerated M6 was tried and
        latched (design notes).
      - Row vo_recovery at tt, ss and ff and vo_recovery_skew at sf and fs, which hold VP at its
-       kicked level for 50 us and time VO's return, and row range_ratio_mismatch, whose 50
-       samples find any second operating point.
+       kicked level for 50 us and time VO's return, and row range_ratio_mismatch, in whose 50
+       samples the latch of the 7/2 M6 showed.

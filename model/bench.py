@@ -21,7 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 HIGH = 1.25
 COPY_VREF = 1.2
-WINDOW = (1.15, 1.25)
+# The whole circuit's VREF must lie here for the model to describe it. The window rejects the states
+# that are not the bandgap's (the 0.35 V state and VO near VDD of the design notes), and it holds a
+# core with one Q2 unit open, whose VREF falls to about 1.15 V at ss, so that the model can follow
+# that fault.
+WINDOW = (1.05, 1.35)
 NOISE_BAND = (10.0, 100e3)
 SAMPLES, SEED = 1000, 1
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"

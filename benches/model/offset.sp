@@ -19,23 +19,21 @@ bcommon xdut.xcore.b 0 v = $common
 bdifference xdut.xcore.a 0 v = v(xdut.xcore.b) + v(offset)
 
 * Null the output onto the core's VO of the model without offset
-* The gain of 10 leaves VO within a few uV of its target.
+* The gain of 100 leaves VO within offset / 100 of its target, a few uV.
 btarget target 0 v = $target
-enull offset 0 target xdut.vo 10
+enull offset 0 target xdut.vo 100
 rnull offset 0 1g
 iinject 0 xdut.g2 dc 0
 
 .control
 set num_threads=1
-* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
-* this self-biased circuit with its start-up at a point that the sweep cannot continue from
-optran 0 0 0 100n 300u 0
+* Newton and its homotopies, with no pseudo-transient first: in time, the null loop's gain of 100
+* around the amplifier is unstable, and with A driven far above B the resistors from A lift VO past
+* the start-up's release level with the bias off. The model checks VO against its target.
 set wr_singlescale
 set wr_vecnames
 dc temp $sweep
 
-* Return to Newton first for the single operating points below
-optran 1 1 1 100n 1m 0
 let vo_error = v(target) - v(xdut.vo)
 wrdata offset.txt v(offset) vo_error
 

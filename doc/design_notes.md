@@ -180,6 +180,20 @@ a halved R_NL turns the curvature over, and checks the exact form at 10 uA withi
 point with the offset applied, which cut the small loop from VREF through I3. Fix: the offset is
 applied to the same core as a mismatch deviation.
 
+**The model's offset bench settled with the bias off.** With a pseudo-transient first, as in the
+other DC sweeps, the offset bench read VO 131 mV below its target at tt. Its null loop drives A
+above B by ten times VO's miss, and in time that loop around the amplifier is unstable; it ended
+with A near 1.76 V, VP at VDD and VO lifted to 1.10 V through R_A, past the start-up's release
+level, so nothing started. Fix: the offset bench starts from Newton and its homotopies, which
+reach the operating point at tt, ss and ff with no fallback, and the null's gain is 100, so VO
+sits about 7 uV from its target.
+
+**The model refused the core with a Q2 unit open.** With the R_NL pair the open unit takes the whole
+circuit's VREF to 1.1497 V at ss, -40 C, below the 1.15 V that the model bench accepted as the
+bandgap's state, so the fault q2_emitter_open_model gave no figure at ss rather than a failing
+one. Fix: the bench accepts 1.05 V to 1.35 V, which still rejects the 0.35 V state and VO near
+VDD.
+
 **The box coefficient stays above the plan's 8 ppm/C at tt.** Each attempt below was retuned in
 R_A and R7 for VREF at 27 C and equal ends, and run at all five corners.
 
@@ -187,16 +201,19 @@ R_A and R7 for VREF at 27 C and equal ends, and run at all five corners.
 |---|---|---|
 | 1 | M6 degenerated (288/2 over one load segment), output-stage load 3.5 units, catcher beside M6, R_A 14 x 25.02 um | 8.0 / 10.4 / 7.6 / 26.3 / no figure (DC sweep unconverged) |
 | 2 | M6 7/2 undegenerated, overdrive matched to the load's drop, output-stage load 2.5 units, R_A 14 x 23.09 um, R7 20.17 um | 10.1 / 12.5 / 10.0 / 25.4 / 19.6 |
-| 3 | M6 80/2, G2 kick 4/20, I3 switched by RUN, R_A 14 x 22.85 um, R7 23.67 um | ATTEMPT3 |
+| 3 | M6 80/2, G2 kick 4/20, I3 switched by RUN, R_A 14 x 22.85 um, R7 23.67 um | 10.4 / 12.7 / 10.6 / 26.4 / 19.5 (signoff run of both configurations, core extracted) |
 
 Attempt 1 was dropped for its second operating point and attempt 2 for its latch in mismatch
-samples. Five R_NL segments a side with attempt 2's amplifier read 9.8 ppm/C at tt only, for a
+samples. Attempt 3 is the circuit as built: it meets the stretch row tc_typical (at most 12 ppm/C)
+at tt with the core extracted, and ss and ff hold within the plan's 15 ppm/C, but tt stays above
+the plan's 8 ppm/C. Five R_NL segments a side with attempt 2's amplifier read 9.8 ppm/C at tt only, for a
 gain of about 18 from the offset. The residual is a symmetric bow of about 2 mV that the term at
 this I3 cannot reach, and sigma wins that conflict. At sf and fs the base-current term sets the
 coefficient, as before.
 
 ## Seen, not yet mended
 
-- The start-up kick on VP is stronger than the converter's amplifier can oppose. While the kick
-  is held, IREF runs near twice its value (19.7 uA at 14 us in the whole bench at tt). It settles
-  within 2 us of release.
+- The start-up kick on VP is stronger than the converter's amplifier can oppose. As VO rises
+  through the release level, IREF overshoots to 24.8 uA at 17.8 us for about 1 us in the whole
+  bench at tt (signoff run of signoff/mysbend.toml, core extracted), and it is below 10 uA again
+  by 20 us.
