@@ -15,16 +15,11 @@ xload VLOAD 0 VREF IREF bench_loads cload=10p
 
 .control
 set num_threads=1
-* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
-* this self-biased circuit with its start-up at a point that the sweep cannot continue from
-optran 0 0 0 100n 300u 0
 save v(vref)
 
 * Sweep the supply over its range
 dc vsupply 2.7 3.6 0.02
 
-* Return to Newton first for the single operating points below
-optran 1 1 1 100n 1m 0
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)
 if vref_min gt 1.15 and vref_max lt 1.25

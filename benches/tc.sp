@@ -15,9 +15,6 @@ xload VLOAD 0 VREF IREF bench_loads cload=10p
 
 .control
 set num_threads=1
-* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
-* this self-biased circuit with its start-up at a point that the sweep cannot continue from
-optran 0 0 0 100n 300u 0
 save v(vref)
 dc temp -40 125 5
 meas dc vref_max max v(vref)

@@ -24,9 +24,6 @@ xload_high VLOAD 0 VREF_HIGH IREF_HIGH bench_loads cload=10p
 
 .control
 set num_threads=1
-* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
-* this self-biased circuit with its start-up at a point that the sweep cannot continue from
-optran 0 0 0 100n 300u 0
 save v(vref_low) v(vref_high) i(viref_low) i(viref_high)
 dc temp -40 125 5
 let iref_low_ua = i(viref_low) * 1e6

@@ -27,9 +27,9 @@ iinject 0 xdut.g2 dc 0
 
 .control
 set num_threads=1
-* Newton and its homotopies, with no pseudo-transient first: in time, the null loop's gain of 100
-* around the amplifier is unstable, and with A driven far above B the resistors from A lift VO past
-* the start-up's release level with the bias off. The model checks VO against its target.
+* Newton and its homotopies, with no pseudo-transient first: a pseudo-transient let A run far
+* above B, and the resistors from A then lifted VO past the start-up's release level with the bias
+* off. The model checks VO against its target.
 set wr_singlescale
 set wr_vecnames
 dc temp $sweep

@@ -16,9 +16,6 @@ xload VLOAD 0 VREF IREF bench_loads cload=10p
 
 .control
 set num_threads=1
-* Find the first point by a pseudo-transient from power-up, because Newton's homotopies can stop
-* this self-biased circuit with its start-up at a point that the sweep cannot continue from
-optran 0 0 0 100n 300u 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.vo) v(xdut.xcore.tap) v(xdut.xcore.a) v(xdut.e3) v(xdut.xcore.base)

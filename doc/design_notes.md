@@ -157,13 +157,20 @@ found that state at 10 C and 50 C, and 3 of 50 mismatch samples of the ratio ben
 27 C. Fix: a series NMOS in I3's path, driven by RUN, the start-up's inverted kick node, and a kick
 on G2 of 4/20 (about 70 uA).
 
-**The DC sweeps stopped at points that were not solutions.** With the new amplifier, Newton and its
-homotopies failed at most of the 34 points of the tc sweep at fs, and ngspice's last resort, a
-pseudo-transient of 10 us, returned VREF up to 60 mV from the operating point without a warning
-of its own. Fix: every whole-circuit DC sweep starts from a 300 us pseudo-transient
-(`optran 0 0 0 100n 300u 0`) and continues by Newton, and the configurations lengthen the last
-resort to 1 ms. The pseudo-transient sees a ramp's value at time zero, so the start-up benches take
-their operating point from a copy on a steady supply.
+**The DC sweeps stopped at points that were not solutions.** With the first cuts of the new
+amplifier, Newton and its homotopies failed at most of the 34 points of the tc sweep at fs, and
+ngspice's last resort, a pseudo-transient of 10 us, returned VREF up to 60 mV from the operating
+point without a warning of its own. The first fix started every whole-circuit DC sweep from a
+300 us pseudo-transient (`optran 0 0 0 100n 300u 0`), which also skips Newton at every later point
+that does not converge at once. That gave the right voltages, but ngspice keeps the transient's
+last step as the operating point, capacitor currents included, so the first point of the IREF
+sweep read 15.9 uA at -40 C at tt against 10.2 uA. Fix: with the circuit as built, Newton alone
+reaches every point of the tc and psrr sweeps at all five corners, with the same VREF to within
+0.3 uV, so the sweeps start from Newton again and the configurations keep a 1 ms pseudo-transient
+as the last resort only. The start-up benches take their operating point from a copy on a steady
+supply, because a pseudo-transient sees a ramp's value at time zero. A scratch run must use the
+`.spiceinit` that signoff writes (`ngbehavior=hsa` among others): without it the kit's devices read
+differently and VREF moved by 0.19 mV.
 
 **Start-up with a 2.2 mV offset read no figure.** At ff, -40 C, an offset of 2.2 mV moves VREF by
 37 mV with the gain of 16.9, outside the 3% band of the start-up bench, although the IP starts.
@@ -182,9 +189,8 @@ applied to the same core as a mismatch deviation.
 
 **The model's offset bench settled with the bias off.** With a pseudo-transient first, as in the
 other DC sweeps, the offset bench read VO 131 mV below its target at tt. Its null loop drives A
-above B by ten times VO's miss, and in time that loop around the amplifier is unstable; it ended
-with A near 1.76 V, VP at VDD and VO lifted to 1.10 V through R_A, past the start-up's release
-level, so nothing started. Fix: the offset bench starts from Newton and its homotopies, which
+above B by ten times VO's miss, and the pseudo-transient ended with A near 1.76 V, VP at VDD and
+VO lifted to 1.10 V through R_A, past the start-up's release level, so nothing started. Fix: the offset bench starts from Newton and its homotopies, which
 reach the operating point at tt, ss and ff with no fallback, and the null's gain is 100, so VO
 sits about 7 uV from its target.
 

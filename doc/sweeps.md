@@ -32,11 +32,11 @@ The tc_fine run (`signoff sim sweeps/mysbend_sweeps.toml tc_fine --corner tt,ss,
 
 | Corner | Box TC (ppm/C) | VREF at 27 C (V) | Least VREF (V) | Greatest VREF (V) |
 |---|---|---|---|---|
-| tt | 21.1 | 1.1978 | 1.1937 | 1.1979 |
-| ss | 22.1 | 1.1970 | 1.1929 | 1.1972 |
-| ff | 20.8 | 1.1988 | 1.1949 | 1.1990 |
-| sf | 25.9 | 1.2051 | 1.2000 | 1.2051 |
-| fs | 26.3 | 1.1952 | 1.1905 | 1.1957 |
+| tt | 10.4 | 1.1967 | 1.1947 | 1.1968 |
+| ss | 12.7 | 1.1958 | 1.1935 | 1.1960 |
+| ff | 10.6 | 1.1978 | 1.1958 | 1.1979 |
+| sf | 26.4 | 1.2040 | 1.1992 | 1.2045 |
+| fs | 19.5 | 1.1943 | 1.1911 | 1.1949 |
 
 ## IREF over temperature
 
@@ -44,9 +44,9 @@ The iref_temp run (`signoff sim sweeps/mysbend_sweeps.toml iref_temp --corner tt
 
 | Corner | Low range at 27 C (uA) | Low range, least and greatest (uA) | High range at 27 C (uA) | High range, least and greatest (uA) | Range ratio, least and greatest |
 |---|---|---|---|---|---|
-| tt | 9.984 | 9.390 and 10.237 | 39.93 | 37.56 and 40.95 | 3.9998 and 3.9998 |
-| ss | 8.863 | 8.337 and 9.086 | 35.45 | 33.34 and 36.34 | 3.9998 and 3.9998 |
-| ff | 11.589 | 10.901 and 11.883 | 46.36 | 43.60 and 47.53 | 3.9998 and 3.9999 |
+| tt | 9.975 | 9.393 and 10.245 | 39.90 | 37.57 and 40.98 | 3.9998 and 3.9998 |
+| ss | 8.854 | 8.339 and 9.091 | 35.41 | 33.35 and 36.36 | 3.9998 and 3.9998 |
+| ff | 11.580 | 10.904 and 11.896 | 46.32 | 43.61 and 47.58 | 3.9998 and 3.9999 |
 
 ## Supply rejection
 
@@ -54,9 +54,9 @@ The psrr_curve run (`signoff sim sweeps/mysbend_sweeps.toml psrr_curve --corner 
 
 | Corner | PSRR at 10 Hz (dB) | PSRR at 1 kHz (dB) | PSRR at 1 MHz (dB) | Least PSRR (dB) |
 |---|---|---|---|---|
-| tt | 84.7 | 84.7 | 62.8 | 60.1 |
-| ss | 90.5 | 90.6 | 65.7 | 60.2 |
-| ff | 78.0 | 77.9 | 59.0 | 57.8 |
+| tt | 73.2 | 72.8 | 60.8 | 53.9 |
+| ss | 68.7 | 68.3 | 62.4 | 51.7 |
+| ff | 81.2 | 80.4 | 57.7 | 56.8 |
 
 ## Start-up
 
@@ -64,8 +64,8 @@ The startup run (`signoff sim sweeps/mysbend_sweeps.toml startup --corner ss,ff 
 
 | Corner | Settling time (us) | Final VREF (V) |
 |---|---|---|
-| ss | 35.9 | 1.1929 |
-| ff | 27.7 | 1.1955 |
+| ss | 38.3 | 1.1935 |
+| ff | 30.8 | 1.1958 |
 
 ## Mismatch
 
@@ -73,11 +73,11 @@ The vref run (`signoff sim sweeps/mysbend_sweeps.toml vref --corner tt --samples
 
 | Samples of | Run | Count | Mean | Sigma | Worst |
 |---|---|---|---|---|---|
-| VREF, transistors | vref | 300 | 1.1982 V | 6.43 mV | 1.1820 V |
-| Range ratio, transistors | ratio | 300 | 3.9977 | 0.43% of the mean | 4.0418 |
-| VREF, model | model | 1000 | 1.1977 V | 6.29 mV |  |
+| VREF, transistors | vref | 300 | 1.1968 V | 6.84 mV | 1.1785 V |
+| Range ratio, transistors | ratio | 300 | 4.0010 | 0.43% of the mean | 4.0506 |
+| VREF, model | model | 1000 | 1.1966 V | 6.44 mV |  |
 
-At tt, the model run's .noise analysis gives VREF an output noise of 178.2 uV rms from 10 Hz to 100 kHz, and 1199 nV/rtHz at 1 kHz.
+At tt, the model run's .noise analysis gives VREF an output noise of 151.6 uV rms from 10 Hz to 100 kHz, and 1194 nV/rtHz at 1 kHz.
 
 ## Failures
 
