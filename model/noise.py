@@ -14,8 +14,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 # Devices whose noise the kit cannot give
 # A fully-on nfet_g5v0d10v5 with no drain-source voltage gets negative thermal noise, which ngspice
 # prints as nan. The range inverters of the converter are such switches, and they drive only the
-# cascode switches of the output units, never VREF.
-UNMODELLED = re.compile(r"\.xdut\.xconverter\.xrange_(low|high)_[np]\.")
+# cascode switches of the output units, never VREF. The I3 switch is one too (its nan was seen with
+# fast process at -40 C); it sits in series with the cascoded I3 source, whose output resistance
+# keeps its noise voltage out of I3.
+UNMODELLED = re.compile(r"\.xdut\.xconverter\.(xrange_(low|high)_[np]|xi3_switch)\.")
 
 GROUPS = [
     ("amplifier second stage and compensation", re.compile(r"\.xdut\.xamplifier\.")),

@@ -358,6 +358,18 @@ class Noise(unittest.TestCase):
         found = analyse(self.folder / "parts.txt", self.folder / "density.txt", (10.0, 1e5))
         self.assertEqual(len(found.unmodelled), 1)
 
+    def test_nan_of_the_i3_switch_is_listed(self):
+        self.summary({"onoise_total_r.xdut.xcore.x1.x0.rbody_thermal": "3e-4",
+                      "onoise_total.m.xdut.xconverter.xi3_switch.msky130_fd_pr__nfet_g5v0d10v5.id": "nan"})
+        found = analyse(self.folder / "parts.txt", self.folder / "density.txt", (10.0, 1e5))
+        self.assertEqual(found.unmodelled, ["onoise_total.m.xdut.xconverter.xi3_switch.msky130_fd_pr__nfet_g5v0d10v5.id"])
+
+    def test_nan_of_another_converter_device_fails(self):
+        self.summary({"onoise_total_r.xdut.xcore.x1.x0.rbody_thermal": "3e-4",
+                      "onoise_total.m.xdut.xconverter.xi3_main.msky130_fd_pr__pfet_g5v0d10v5.id": "nan"})
+        with self.assertRaises(ModelError):
+            analyse(self.folder / "parts.txt", self.folder / "density.txt", (10.0, 1e5))
+
     def test_wrong_band_and_missing_summary_fail(self):
         self.summary({"onoise_total_r.xdut.xcore.x1.x0.rbody_thermal": "3e-4"})
         with self.assertRaises(ModelError):

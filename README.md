@@ -73,42 +73,56 @@ temperature at each corner.
 
 | Row | Limit | tt | ss | ff | sf | fs | Bench |
 |---|---|---|---|---|---|---|---|
-| VREF at 27 C | 1.185 V to 1.215 V | 1.1978 V | 1.1970 V | 1.1988 V | 1.2051 V | 1.1952 V | vref |
-| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 7.0 mV | | | | | vref |
-| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 21.1 | 22.1 | 20.8 | 25.9 | 26.3 | tc |
-| Temperature coefficient at typical (stretch) | at most 12 ppm/C | 21.1, missed | | | | | tc |
-| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 84.8 dB | 89.3 dB | 77.6 dB | 88.7 dB | 78.1 dB | psrr |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 62.8 dB | | | | | psrr |
+| VREF at 27 C | 1.185 V to 1.215 V | 1.1967 V | 1.1958 V | 1.1978 V | 1.2040 V | 1.1943 V | vref |
+| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 6.9 mV | | | | | vref |
+| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 10.4 | 12.7 | 10.6 | 26.4 | 19.5 | tc |
+| Temperature coefficient at typical (stretch) | at most 12 ppm/C | 10.4 | | | | | tc |
+| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 73.3 dB | 69.9 dB | 81.4 dB | 69.5 dB | 79.2 dB | psrr |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 60.8 dB | | | | | psrr |
 | Range ratio at -40 C, 27 C and 125 C | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9999 | 3.9998 | 3.9998 | ratio |
-| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.47% | | | | | ratio |
-| IREF error at typical | at most 3% | 0.16% | | | | | whole |
-| IREF error at every corner | at most 25% | 0.16% | 9.1% | 9.0% | 9.4% | 10.0% | whole |
-| Supply current without IREF, both ranges | at most 80 uA | 45.7 uA | | | | | whole |
-| Start-up time into 1% | at most 60 us | 32.1 us | 35.9 us | 27.7 us | 36.3 us | 33.6 us | startup |
-| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 23.6 us | | | startup_offset |
-| Bandgap loop phase margin | at least 45 deg | 81.1 deg | 82.7 deg | 78.5 deg | 82.9 deg | 78.2 deg | loop |
-| Converter loop phase margin | at least 45 deg | 72.9 deg | 69.6 deg | 76.6 deg | 69.2 deg | 76.8 deg | loop |
-| Model against the transistors, worst of 34 temperatures | at most 2 mV | 0.08 mV | 0.07 mV | 0.12 mV | | | model |
-| VREF of the model at 27 C (the project's own row) | 1.185 V to 1.215 V | 1.1977 V | 1.1970 V | 1.1987 V | | | model |
+| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.44% | | | | | ratio |
+| IREF error at typical | at most 3% | 0.25% | | | | | whole |
+| IREF error at every corner | at most 25% | 0.25% | 9.1% | 9.0% | 9.3% | 10.1% | whole |
+| Supply current without IREF, both ranges | at most 80 uA | 58.8 uA | | | | | whole |
+| Start-up time into 1% | at most 60 us | 34.8 us | 38.3 us | 30.8 us | 39.0 us | 38.5 us | startup |
+| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 22.9 us | | | startup_offset |
+| Bandgap loop phase margin | at least 45 deg | 85.3 deg | 86.9 deg | 82.8 deg | 87.1 deg | 82.4 deg | loop |
+| Converter loop phase margin | at least 45 deg | 73.7 deg | 70.5 deg | 77.1 deg | 70.1 deg | 77.4 deg | loop |
+| Model against the transistors, worst of 34 temperatures | at most 2 mV | 0.20 mV | 0.17 mV | 0.24 mV | | | model |
+| VREF of the model at 27 C (the project's own row) | 1.185 V to 1.215 V | 1.1966 V | 1.1957 V | 1.1977 V | | | model |
+| Box coefficient with the R_NL term (the project's own row) | at most 14 ppm/C | 10.4 | 12.7 | 10.6 | | | tc |
+| VREF noise, 10 Hz to 100 kHz (the project's own row) | at most 180 uV rms | 152 uV | 137 uV | 173 uV | | | model |
+| Core balance above the release level, kick held (the project's own rows) | at least 0.05 V | | 0.280 V | | | 0.465 V | kick_hold |
+| VO back within 1% after VP is held at its kicked level (the project's own rows) | at most 60 us | 14.4 us | 14.3 us | 14.8 us | 14.8 us | 16.9 us | vo_recovery |
+
+The noise row is held at tt alone, and the model bench prints ss and ff beside it. The kick-hold
+rows run at ss, -40 C and at fs, 125 C, where the release level is highest and the balance point
+lowest.
 
 The drawn core alone is judged by `signoff run signoff/mysbend_core.toml`, which passes DRC in
-KLayout's and Magic's rules, LVS (Magic and netgen) and extraction, and reads VREF where V(A)
-equals V(B) on the extracted core as 1.1990 V, 1.1980 V and 1.2004 V at tt, ss and ff (limit
-1.185 V to 1.215 V). Its planted fault, a Q2 unit's emitter wired to A in the layout script, fails
-LVS. The whole circuit's planted faults (no Miller capacitor, the kick unconnected, and one Q2 unit
-without its emitter, entered against VREF and against the model's own VREF) are all caught with
-the extracted core.
+KLayout's and Magic's rules, LVS (Magic and netgen) and extraction. Its core bench feeds E3 with
+1.200 V over a kit resistor of R_U's size, copied by ideal sources, and reads VREF where V(A)
+equals V(B) on the extracted core as 1.2077 V, 1.2064 V and 1.2093 V at tt, ss and ff (limit 1.185 V
+to 1.215 V). That figure sits about 11 mV above the whole circuit's, because the amplifier's
+systematic offset of about 0.64 mV reaches VREF with a gain near 17. Its planted fault, a Q2
+unit's emitter wired to A in the layout script, fails LVS. The whole circuit's planted faults (no
+Miller capacitor, the kick unconnected, one Q2 unit without its emitter, entered against VREF and
+against the model's own VREF, and the R_NL pair opened at E3, entered against the project's row
+tc_corrected) are all caught with the extracted core.
 
-The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.0 mV on the
-rising edge and 1.5 mV on the falling edge, VP by 15 mV, and IREF settles within 1% in 0.4 us and
-0.5 us. The charge that IREF delivers beyond an ideal step is +1.22 pC on the rising edge and
--0.21 pC on the falling edge. The IREF error at the other corners is almost all the poly sheet spread and the
-temperature coefficient of R_U.
+The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.3 mV on the
+rising edge and 1.5 mV on the falling edge, VP by 14 mV, and IREF settles within 1% in 0.43 us and
+0.56 us. The charge that IREF delivers beyond an ideal step is +1.10 pC on the rising edge and
+-0.18 pC on the falling edge. The IREF error at the other corners is almost all the poly sheet
+spread and the temperature coefficient of R_U.
 
 The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
 2.7 V and 125 C, ss at 125 C, ff at -40 C, tt at 2.7 V and 3.6 V) are run outside CI by
-`make crossings`, and their figures are in `doc/crossings.md`. Every row that is built is met there. The IREF
-error reaches 21.2% at ss with res low, against the limit of 25%.
+`make crossings`, and their figures are in `doc/crossings.md`. That run covers the rows of the
+specification and the model's agreement, which the crossings now measure too, and every one is
+met there: the box coefficient reaches 15.7 ppm/C at ss with res low, the IREF error 21.3% there
+(limit 25%), and the start-up 47.8 us at ss, 125 C. The project's own rows (tc_corrected,
+vref_noise, kick_hold, vo_recovery, startup_offset) are not run at the crossings.
 
 Open items, rows that are not met and parts that are not built yet are listed in
 `signoff/pending`, which `make check` prints. The design failures met on the way are in
@@ -133,7 +147,9 @@ E2 and base, so the drawn core must keep them as labels. The equations and fits 
 tests in `tests/test_model.py`, among them the curvature that R_NL cancels in an ideal core. The planted fault
 `tests/faults/q2_emitter_open.patch` leaves one Q2 unit without its emitter in both the core's
 schematic and its layout script. It is entered twice in signoff/mysbend.toml, and it takes VREF at
-27 C and the model's own VREF both to about 1.164 V.
+27 C and the model's own VREF both to about 1.162 V at tt. The fault
+`tests/faults/r_nl_open.patch` opens the R_NL pair at E3 in the schematic and the layout script,
+and takes the box coefficient to 193 to 201 ppm/C at tt, ss and ff.
 
 The datasheet, written as a user guide with its curves, is [doc/datasheet.md](doc/datasheet.md).
 

@@ -23,15 +23,23 @@ clock and no enable.
                                                   ▼
 ```
 
-The core is a 1:8 pair of pnp_05v5 units. The error amplifier holds the emitter nodes A and B
-equal, so each branch carries I = VT ln 8 / R1, about 5 uA at 27 C, and
+The core is a 1:8 pair of pnp_05v5 units with two curvature terms. The error amplifier holds the
+emitter nodes A and B equal, so each branch carries I = VT ln 8 / R1, about 5 uA at 27 C, and the
+top of the core, the tap of the output divider, sits near
 
-VO = VEB1 + R_B (IB1 + IB2) + (R_A/R1) VT ln 8.
+V(tap) = VEB1 + R_B (IB1 + IB2 + IB3) + (R_A/R1) VT ln 8 + R_A (VEB1 - VEB3) / R_NL.
 
-The base resistor R_B carries both base currents. Because beta rises steeply with temperature,
-this term adds a convex T exp(ΔEG/kT) shape that cancels part of the concave T ln T curvature of
-VEB. VREF is a tap of VO at 0.958 behind a 3 us RC filter. The converter forces VREF across a
-120 kohm res_high_po resistor and mirrors that 10 uA unit once (RANGE low) or four times (RANGE
+The base resistor R_B carries the PNPs' base currents. Because beta rises steeply with
+temperature, this term adds a convex shape that cancels part of the concave T ln T curvature of
+VEB. It is kept near 10 mV, because beta spreads widely over the kit's process sections. The last
+term holds no beta: a third PNP, Q3, runs at I3, a 10 uA copy of the converter's unit, and two
+equal resistors R_NL join A and B to its emitter. The branch current goes as T and I3 does not,
+so VEB1 - VEB3 carries a convex VT ln T that cancels most of what is left. While the start-up
+kick acts, I3 is switched off.
+
+The amplifier drives VO at the top of a divider (R7 over R8) and the core hangs from its tap, so
+VREF = V(tap) (1 + R7/R8) plus R7 times the core's current, taken from VO behind a 3 us RC
+filter. The converter forces VREF across a 120 kohm res_high_po resistor and mirrors that 10 uA unit once (RANGE low) or four times (RANGE
 high) through a cascoded PMOS mirror. Every bias current of the IP, the amplifiers' tails
 included, is a copy of the same unit on the gate line VP. The start-up pulls VP and the
 amplifier's second-stage gate low until VO passes 0.75 V to 1.13 V, then draws only its starved
@@ -74,31 +82,33 @@ res low). Min and max are taken over the five corners, and typ is the tt corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench |
 |---|---|---|---|---|---|---|
-| VREF | 27 C, no mismatch | 1.1952 | 1.1978 | 1.2051 | V | vref |
-| VREF mismatch sigma | tt, 27 C, 50 samples | | 6.98 | | mV | vref |
-| VREF temperature coefficient | box, -40 C to 125 C | 20.8 | 21.1 | 26.3 | ppm/C | tc |
-| DC PSRR | VDD 2.7 V to 3.6 V | 77.6 | 84.8 | 89.3 | dB | psrr |
-| PSRR at 1 MHz | tt, 10 pF on VREF | | 62.8 | | dB | psrr |
-| IREF, RANGE low | corner temperature | 9.06 | 9.98 | 11.00 | uA | whole |
-| IREF, RANGE high | corner temperature | 36.2 | 39.9 | 44.0 | uA | whole |
-| IREF error from 10 uA and 40 uA | corner temperature | 0.16 | 0.16 | 10.0 | % | whole |
+| VREF | 27 C, no mismatch | 1.1943 | 1.1967 | 1.2040 | V | vref |
+| VREF mismatch sigma | tt, 27 C, 50 samples | | 6.95 | | mV | vref |
+| VREF temperature coefficient | box, -40 C to 125 C | 10.4 | 10.4 | 26.4 | ppm/C | tc |
+| DC PSRR | VDD 2.7 V to 3.6 V | 69.5 | 73.3 | 81.4 | dB | psrr |
+| PSRR at 1 MHz | tt, 10 pF on VREF | | 60.8 | | dB | psrr |
+| IREF, RANGE low | corner temperature | 9.07 | 9.98 | 11.01 | uA | whole |
+| IREF, RANGE high | corner temperature | 36.3 | 39.9 | 44.0 | uA | whole |
+| IREF error from 10 uA and 40 uA | corner temperature | 0.25 | 0.25 | 10.1 | % | whole |
 | Range ratio, high over low | -40 C, 27 C and 125 C | 3.9998 | 3.9998 | 3.9999 | | ratio |
-| Range ratio mismatch, sigma over mean | tt, 27 C, 50 samples | | 0.47 | | % | ratio |
-| Supply current, less IREF | tt, both ranges | | 45.7 | | uA | whole |
-| Start-up time into 1% | 10 us supply ramp | 27.7 | 32.1 | 36.3 | us | startup |
-| Start-up time with a 4-sigma amplifier offset | ff, -40 C, offset of 2.2 mV of either sign | 23.1 | | 23.6 | us | startup_offset |
-| Bandgap loop phase margin | 1 pF and 10 pF on VREF | 78.2 | 81.1 | 83.2 | deg | loop |
-| Converter loop phase margin | both ranges | 69.2 | 72.9 | 78.0 | deg | loop |
-| VREF output noise, 10 Hz to 100 kHz | tt, ss and ff at their temperature | 155 | 178 | 212 | uV rms | model (.noise) |
-| VREF noise density at 1 kHz | tt, ss and ff at their temperature | 1.15 | 1.20 | 1.27 | uV/rtHz | model (.noise) |
-| Model against the transistors | worst of 34 temperatures, tt, ss and ff | 0.07 | 0.08 | 0.12 | mV | model |
+| Range ratio mismatch, sigma over mean | tt, 27 C, 50 samples | | 0.44 | | % | ratio |
+| Supply current, less IREF | tt, both ranges | | 58.8 | | uA | whole |
+| Start-up time into 1% | 10 us supply ramp | 30.8 | 34.8 | 39.0 | us | startup |
+| Start-up time with a 4-sigma amplifier offset | ff, -40 C, offset of 1.6 mV of either sign | 21.9 | | 22.9 | us | startup_offset |
+| Bandgap loop phase margin | 1 pF and 10 pF on VREF | 82.4 | 85.3 | 87.9 | deg | loop |
+| Converter loop phase margin | both ranges | 70.1 | 73.7 | 78.4 | deg | loop |
+| VREF output noise, 10 Hz to 100 kHz | tt, ss and ff at their temperature | 137 | 152 | 173 | uV rms | model (.noise) |
+| VREF noise density at 1 kHz | tt, ss and ff at their temperature | 1.19 | 1.19 | 1.20 | uV/rtHz | model (.noise) |
+| VO recovery after VP is held at its kicked level for 50 us | into 1% | 14.3 | 14.4 | 16.9 | us | vo_recovery |
+| Model against the transistors | worst of 34 temperatures, tt, ss and ff | 0.17 | 0.20 | 0.24 | mV | model |
 
 The whole bench takes IREF at each corner's own temperature, so its spread contains the
 temperature coefficient of R_U as well as its sheet spread. Rows with a typ value only are run at
 tt alone. The limits that each row is held to are in signoff/mysbend.limits.toml and
-signoff/mysbend_skew.limits.toml. The drawn core alone, with VO swept by a source and VREF read
-where V(A) equals V(B), gives 1.1990 V, 1.1980 V and 1.2004 V at tt, ss and ff in
-`signoff run signoff/mysbend_core.toml` of the same CI run.
+signoff/mysbend_skew.limits.toml. The drawn core alone, with VO swept by a source, E3 fed with 1.200 V over a kit resistor of R_U's
+size and VREF read where V(A) equals V(B), gives 1.2077 V, 1.2064 V and 1.2093 V at tt, ss and ff
+in `signoff run signoff/mysbend_core.toml` of the same CI run. That is about 11 mV above the whole
+circuit's VREF, the amplifier's systematic offset times the gain of about 17.
 
 ## Typical curves
 
@@ -135,22 +145,22 @@ Output noise density of VREF from ngspice's `.noise` at tt.
 ## RANGE edges
 
 A RANGE edge switches the cascode gates of three of the four output units, so IREF steps between
-10 uA and 40 uA while VP moves by 10 mV to 21 mV and VREF by a few mV at most. The table gives the charge that IREF delivers
+10 uA and 40 uA while VP moves by 9 mV to 19 mV and VREF by a few mV at most. The table gives the charge that IREF delivers
 beyond an ideal step to its final value (positive where IREF overshoots) and the time until IREF
 stays within 1% of its final value. It comes from the whole bench of the CI run, in which RANGE
 is driven through 1 kohm with 5 ns edges.
 
 | Corner | Rising edge charge (pC) | Rising edge settling (us) | Falling edge charge (pC) | Falling edge settling (us) | VREF disturbance, rise and fall (mV) |
 |---|---|---|---|---|---|
-| tt | 1.22 | 0.42 | -0.21 | 0.53 | 1.0 and 1.5 |
-| ss | 0.55 | 0.32 | -0.09 | 0.42 | 0.5 and 1.0 |
-| ff | 2.22 | 0.56 | -0.48 | 0.75 | 2.5 and 3.5 |
-| sf | 0.53 | 0.32 | -0.08 | 0.42 | 0.5 and 1.0 |
-| fs | 2.22 | 0.59 | -0.49 | 0.76 | 2.6 and 3.7 |
+| tt | 1.10 | 0.43 | -0.18 | 0.56 | 1.3 and 1.5 |
+| ss | 0.49 | 0.33 | -0.07 | 0.43 | 0.7 and 1.0 |
+| ff | 2.00 | 0.58 | -0.41 | 0.77 | 2.1 and 3.0 |
+| sf | 0.46 | 0.33 | -0.06 | 0.43 | 0.7 and 1.0 |
+| fs | 2.01 | 0.61 | -0.42 | 0.78 | 2.0 and 3.1 |
 
 On the rising edge the three units that turn on take their cascode gates' charge from VP, so IREF
 overshoots for a few hundred ns. On the falling edge IREF comes in slightly late. A current DAC
-that integrates IREF sees at most 2.2 pC beyond the ideal step, which is 55 ns of the 40 uA range.
+that integrates IREF sees at most 2.0 pC beyond the ideal step, which is 50 ns of the 40 uA range.
 VREF moves by a few mV for about 1 us at the fast corners, so an ADC conversion should not start
 within 2 us of a RANGE edge.
 
@@ -160,49 +170,59 @@ The output noise of VREF comes from ngspice's `.noise` analysis of the whole cir
 extracted core, taken by the model bench at each corner's own temperature (tt at 27 C, ss at -40 C,
 ff at 125 C) and integrated from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, but the
 IP holds no clock, so this analysis covers its noise in full. Before it reports the figure, the
-bench checks that the core's poly resistors make thermal noise (170 resistor parts do).
+bench checks that the core's poly resistors make thermal noise (166 resistor parts of the
+extracted core do).
 
-At tt, VREF carries 178 uV rms in the band and 1.2 uV/rtHz at 1 kHz. The amplifier's input stage
-dominates it. Grouped by device, the NMOS mirror load of the first stage gives 134 uV rms, the PMOS input
-pair 81 uV rms, the PNPs 79 uV rms and the core resistors 33 uV rms. The core multiplies the input
-stage's noise by about 11 on its way to VO. Below 1 kHz the flicker noise of the load mirror and of the PNPs rises to 9 uV/rtHz at 10 Hz. The R_F and C_F
-filter with the load capacitance rolls the density off above 50 kHz. If your ADC needs less, add
+At tt, VREF carries 152 uV rms in the band (137 uV at ss and 173 uV at ff) and 1.19 uV/rtHz at
+1 kHz. Grouped by device at tt, the PNPs give 95 uV rms, the PMOS input pair 86 uV rms, the
+first stage's NMOS load 69 uV rms, the core resistors 41 uV rms and the amplifier's second stage
+6 uV rms. The R_NL pair makes the gain from the amplifier's input to VO about 17, which is why the
+first-stage load is degenerated (gm R of 3.4) and its tail runs at half a unit. Below 1 kHz the
+flicker noise of the input stage and of the PNPs rises to 10 uV/rtHz at 10 Hz. The R_F and C_F
+filter with the load capacitance rolls the density off above 30 kHz. If your ADC needs less, add
 an RC filter of your own at its reference input, since VREF drives only gates.
 
-The kit gives the fully-on range inverter xrange_high_n of the converter negative thermal noise,
-which ngspice prints as nan. That device drives only the cascode switches of the output units, so
-the bench leaves it out of the sum and names it in its log. It fails on a nan from any other
-device.
+The kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise, which ngspice prints as
+nan: the converter's range inverter xrange_high_n at every corner, and the I3 switch xi3_switch
+at the crossing of fast process, 3.6 V and -40 C. The range inverter drives only the cascode
+switches of the output units, and the I3 switch sits in series with the cascoded I3 source, whose
+output resistance keeps its noise voltage out of I3. The bench leaves both out of the sum and
+names them in its log. It fails on a nan from any other device.
 
 ## Mismatch and the model
 
 The model in `model/` solves the core's equations,
 
-I1 R_A = I2 R_A' - Vos, I2 R1 = VEB1(I1) - VEB2(I2) - Vos, VO = VEB1 + R_B (IB1 + IB2) + I1 R_A,
-VREF = k VO,
+VEB1 = VEB2 + I2 R1 + Vos, I3 + I_NLa + I_NLb = IE3, I_NLa = (VEB1 - VEB3) / R_NL,
+I_NLb = (VEB1 - Vos - VEB3) / R_NL', R_A (I1 + I_NLa) = R_A' (I2 + I_NLb) - Vos,
+V(tap) = R_B (IB1 + IB2 + IB3) + VEB1 + R_A (I1 + I_NLa),
+VREF = VO = V(tap) + R7 (V(tap) / R8 + I1 + I_NLa + I2 + I_NLb),
 
-from fits of block benches that run on the extracted core at the same corner. The fits give
-VEB(T) of Q1 and of Q2 in the form VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) (eta of 5.45 and
-5.54 at tt), beta(T) of each at its own current density (14.5 and 14.1 at 27 C), the temperature
-coefficients of R_A, R_A', R1 and R_B (tc1 near 486 ppm/C), the divider ratio k (0.958) and the
-amplifier's input offset Vos with its inputs held, 113 uV at 27 C and 235 uV at 125 C at tt. A
-positive Vos, V(A) above V(B), lowers VO by about 11.5 times Vos, so the systematic offset sets
-VREF about 1.3 mV low at 27 C.
+with I3 scaled by VREF, from fits of block benches that run on the extracted core at the same
+corner. The fits give VEB(T) of Q1, Q2 and Q3 in the form
+VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) (eta of 5.46, 5.54 and 5.49 at tt), beta(T) of
+each at its own current density (14.5, 14.1 and 14.5 at 27 C), the temperature coefficients of
+every core resistor (tc1 near 487 ppm/C), I3 from the converter with its VREF held at 1.2 V
+(10.00 uA at 27 C, 10.29 uA at -40 C and 9.44 uA at 125 C) and the amplifier's input offset Vos
+with its inputs held, 646 uV at 27 C and 727 uV at 125 C at tt. A positive Vos, V(A) above V(B),
+lowers VO by about 17 times Vos, so the systematic offset sets VREF about 11 mV below the core's
+own figure, and R_A and R7 are sized for it.
 
-The model meets the whole circuit within 0.08 mV at tt, 0.07 mV at ss and 0.12 mV at ff at every
+The model meets the whole circuit within 0.20 mV at tt, 0.17 mV at ss and 0.24 mV at ff at every
 temperature of the tc bench, against the limit of 2 mV (bench model of the CI run). Its own VREF
-at 27 C is 1.1977 V, 1.1970 V and 1.1987 V, held by a row of the project's own at 1.185 V to
+at 27 C is 1.1966 V, 1.1957 V and 1.1977 V, held by a row of the project's own at 1.185 V to
 1.215 V. Run `make model CORNER=tt` to fit it at one corner and print its error at each
 temperature.
 
 The model also draws 1,000 mismatch samples at 27 C (seed 1) from the kit's own mismatch
-parameters: the threshold spread of the input pair and of the load mirror (with the load's share
-taken from the gains that the offset bench measures), the saturation current and beta of each
-PNP unit, and the body and head of each resistor segment. Its sigma is 6.29 mV at tt. At tt, the
-transistor-level circuit gives 6.98 mV in the CI run's 50 samples and 6.43 mV in the 300 samples
-of `make sweeps`. The amplifier's input stage is most of it, because its offset of about 0.53 mV
-sigma is multiplied by about 11. The planted fault that leaves one Q2 unit without its emitter
-drops both the transistors' VREF and the model's own VREF to 1.164 V at tt.
+parameters: the threshold spread of the input pair and of the first-stage load with its
+degeneration (with the load's share taken from the gains that the offset bench measures), the
+saturation current and beta of each PNP unit, the body and head of each resistor segment, and the
+I3 copy against the converter's input unit. Its sigma is 6.44 mV at tt. At tt, the
+transistor-level circuit gives 6.95 mV in the CI run's 50 samples and 6.84 mV in the 300
+samples of `make sweeps`. The amplifier's offset reaches VREF with the gain of about 17. The
+planted fault that leaves one Q2 unit without its emitter drops both the transistors' VREF and
+the model's own VREF to 1.162 V at tt.
 
 ## Layout
 
@@ -218,21 +238,22 @@ in Magic. The amplifier, start-up and converter are not drawn.
 
 ## Design limits
 
-- The base-current term is small on purpose, 10.2 mV at tt. beta of the pnp_05v5 spreads from
+- The base-current term is small on purpose, near 10 mV at tt. beta of the pnp_05v5 spreads from
   0.44 to 1.84 times its typical value over the kit's process sections, and the term follows
-  beta. With R_B of 15.4 kohm the weak-beta section (sf) moves VREF at 27 C by +7 mV, and a
-  larger term would take it out of the 1.185 V to 1.215 V window. The price is the curvature that
-  is left, so the temperature coefficient is 21.1 ppm/C at tt. The stretch target of 12 ppm/C is
-  missed, and a 45 mV term read 14.8 ppm/C before the skewed sections ruled it out.
-- While the start-up kick holds VP low during power-up, IREF runs near twice its value (19.7 uA at
-  14 us after the start of the ramp at tt). It settles within 2 us of the kick's release. Do not
-  rely on IREF before VREF has settled.
-- The output noise is set by the low-current input stage of the amplifier (see Noise). No row of
-  the specification limits it.
+  beta, so a larger term would take VREF at 27 C out of the 1.185 V to 1.215 V window at the
+  weak-beta section (sf). The curvature that it leaves is taken by the R_NL term, which holds no
+  beta. At sf and fs the base-current term still sets the coefficient, 26.4 and 19.5 ppm/C.
+- The R_NL term is sized to about half of full correction, because the R_NL pair raises the
+  gain from the amplifier's offset and noise to VREF, to about 17 here and about 22 at full
+  correction. More correction buys little: in a scratch run with an earlier amplifier, five
+  R_NL segments a side read 9.8 ppm/C at tt against about 10 with six, because what is left is a
+  symmetric bow of about 2 mV that the term at a 10 uA I3 cannot reach (design notes, section "The second curvature term and the quieter amplifier").
+  At tt the box coefficient is 10.4 ppm/C.
+- While the start-up kick pulls VP low during power-up, IREF overshoots to 24.8 uA at 17.8 us
+  after the start of the ramp at tt, for about 1 us. Do not rely on IREF before VREF has settled.
 - The amplifier, start-up and converter are simulated from their schematics with estimated wire
   loads. Only the core is drawn and extracted.
 - Every figure is untrimmed. The trim pins and their procedure are not part of this release.
 
 The rows and items that are still open are listed in `signoff/pending`, which `make check`
-prints. At this release they are the stretch row tc_typical (21.1 ppm/C against 12) and the kick's
-IREF overdrive on power-up.
+prints. At this release it holds the kick's IREF overshoot on power-up.

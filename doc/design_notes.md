@@ -200,6 +200,13 @@ bandgap's state, so the fault q2_emitter_open_model gave no figure at ss rather 
 one. Fix: the bench accepts 1.05 V to 1.35 V, which still rejects the 0.35 V state and VO near
 VDD.
 
+**The noise figure failed at a crossing on the I3 switch.** With fast process, 3.6 V and -40 C,
+the kit gave the fully-on I3 switch a nan thermal noise, as it does the converter's range
+inverter, and the model bench stopped, as it must on a nan that it does not know. Fix: the I3
+switch joins the range inverters on the bench's short list of such switches, because it sits in
+series with the cascoded I3 source, whose output resistance keeps its noise voltage out of I3.
+A test holds that a nan from any other converter device still fails.
+
 **The box coefficient stays above the plan's 8 ppm/C at tt.** Each attempt below was retuned in
 R_A and R7 for VREF at 27 C and equal ends, and run at all five corners.
 
