@@ -130,7 +130,7 @@ xrnlb_5 rnlb_4 rnlb_5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 xrnlb_6 rnlb_5 E3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.95
 
 * R_B, shared base resistor of Q1, Q2 and Q3, gives a base-current term of about 10 mV at 27 C
-xrb_1 base rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.5 $ 2 segments, 7.8 kohm; half of the last value, because Q3's base current doubles the current through it
+xrb_1 base rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.5 $ 2 segments, 7.7 kohm; half of the last value, because Q3's base current doubles the current through it
 xrb_2 rb_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.5
 
 * VREF filter

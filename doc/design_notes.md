@@ -165,8 +165,8 @@ point without a warning of its own. The first fix started every whole-circuit DC
 that does not converge at once. That gave the right voltages, but ngspice keeps the transient's
 last step as the operating point, capacitor currents included, so the first point of the IREF
 sweep read 15.9 uA at -40 C at tt against 10.2 uA. Fix: with the circuit as built, Newton alone
-reaches every point of the tc and psrr sweeps at all five corners, with the same VREF to within
-0.3 uV, so the sweeps start from Newton again and the configurations keep a 1 ms pseudo-transient
+reaches every point of the tc and psrr sweeps at all five corners (no fallback noted by signoff),
+and at tt it gives the same VREF as the pseudo-transient start to within 0.3 uV, so the sweeps start from Newton again and the configurations keep a 1 ms pseudo-transient
 as the last resort only. The start-up benches take their operating point from a copy on a steady
 supply, because a pseudo-transient sees a ramp's value at time zero. A scratch run must use the
 `.spiceinit` that signoff writes (`ngbehavior=hsa` among others): without it the kit's devices read
