@@ -36,9 +36,11 @@ model: gds venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	@grep '^model:' build/signoff/mysbend.sim.model/spec/model/$(CORNER)/command.log
 
-# Drawn core alone
+# Every drawn block, then the top once it exists
 gds:
-	$(PYTHON) layout/mysbend_core.py
+	@for script in $(wildcard layout/mysbend_*.py) $(wildcard layout/mysbend.py); do \
+	  $(PYTHON) $$script || exit 1; \
+	done
 
 # Drawn core with its DRC, LVS and extraction, and its picture
 layout: gds
