@@ -4,6 +4,17 @@ Mysbend core balance with the start-up kick held
 .include loads.spice
 .param vdd=3.0
 
+* The IP from its blocks, with the start-up's kick current on VP and I3 sensed at the block ports
+* The blocks may be extracted devices, whose currents cannot be read by name.
+.subckt mysbend_sensed VDD VSS RANGE VREF IREF
+xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
+xamplifier VDD VSS VP TAIL G2 DN G2 VO mysbend_amplifier
+xstartup VDD VSS VO VP_KICK G2 RUN mysbend_startup
+vkick_sense VP VP_KICK 0
+xconverter VDD VSS VREF RANGE IREF VP VP E3_COPY RUN mysbend_converter
+vi3_sense E3_COPY E3 0
+.ends mysbend_sensed
+
 * Supply, RANGE and loads
 vsupply VDD 0 {vdd}
 vload VLOAD 0 {vdd}
@@ -11,26 +22,26 @@ vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
 
 * Copy with the kick held on and VO forced
-xheld VDD 0 RANGE VREF_HELD IREF_HELD mysbend
+xheld VDD 0 RANGE VREF_HELD IREF_HELD mysbend_sensed
 xload_held VLOAD 0 VREF_HELD IREF_HELD bench_loads cload=10p
 vkick xheld.xstartup.kick 0 {vdd}
 vvo xheld.vo 0 1.0
 
 * Copy with the kick free and the same VO, to find where the detector lets go
-xfree VDD 0 RANGE VREF_FREE IREF_FREE mysbend
+xfree VDD 0 RANGE VREF_FREE IREF_FREE mysbend_sensed
 xload_free VLOAD 0 VREF_FREE IREF_FREE bench_loads cload=10p
 evo xfree.vo 0 xheld.vo 0 1
 
 .control
 set num_threads=1
-save v(xheld.vo) v(xheld.xcore.a) v(xheld.xcore.b) @m.xfree.xstartup.xkvp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xheld.xstartup.xkvp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xheld.xconverter.xi3_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(xheld.vo) v(xheld.xcore.a) v(xheld.xcore.b) i(v.xfree.vkick_sense) i(v.xheld.vkick_sense) i(v.xheld.vi3_sense)
 
 * Sweep VO in both copies
 dc vvo 0.4 1.4 1m
 let vo = v(xheld.vo)
 let unbalance = v(xheld.xcore.a) - v(xheld.xcore.b)
-let kick_share = @m.xfree.xstartup.xkvp.msky130_fd_pr__nfet_g5v0d10v5[id] / @m.xheld.xstartup.xkvp.msky130_fd_pr__nfet_g5v0d10v5[id]
-let i3_held = abs(@m.xheld.xconverter.xi3_cascode.msky130_fd_pr__pfet_g5v0d10v5[id])
+let kick_share = i(v.xfree.vkick_sense) / i(v.xheld.vkick_sense)
+let i3_held = abs(i(v.xheld.vi3_sense))
 
 * Take the release where the free kick falls to 1% of the held one
 meas dc release_v find vo when kick_share=0.01 fall=1

@@ -13,7 +13,7 @@ from measure import MeasureError, read_figure, read_record
 from model import ModelError
 from model.bandgap import Core, operating_point
 from model.fit import T0_C, Polynomial, fit_emitter, fit_gain, fit_polynomial, fit_resistor
-from model.kit import read_layout, read_mismatch
+from model.kit import noise_parts, read_layout, read_mismatch
 from model.mismatch import Gains, samples
 from model.noise import analyse
 
@@ -108,7 +108,7 @@ def fit_junctions(parts, columns, temps):
             f"current exponent {gain_fit.current_exponent:.4f}, residual {gain_fit.residual * 100:.3f}%")
 
 
-def fit_core(folder, values, temps, load):
+def fit_core(folder, values, temps, load, layout):
     """Run the block benches and fit every part of the core."""
     run(folder, "passives", values)
     names = ("r_a", "r_a_prime", "r_1", "r_b", "r_nl_a", "r_nl_b", "r_7", "r_8")
@@ -117,7 +117,8 @@ def fit_core(folder, values, temps, load):
         say_resistor(name, parts[name])
 
     # Take I3 from the converter on a fixed VREF, into Q3
-    log = run(folder, "copy", values | {"reference": f"{COPY_VREF:g}"})
+    copy_w, copy_l = layout.copy_size
+    log = run(folder, "copy", values | {"reference": f"{COPY_VREF:g}", "copy_w": f"{copy_w:g}", "copy_l": f"{copy_l:g}"})
     current3, node_e3 = record(folder, "copy.txt", 2, temps)
     if np.any(current3 <= 0):
         raise ModelError("the converter's copy gives an I3 that is not positive")
@@ -141,7 +142,9 @@ def fit_core(folder, values, temps, load):
     points = [operating_point(core, temp) for temp in temps]
     common = quadratic(np.array([point.node_a for point in points]), temps)
     target = quadratic(np.array([point.vo for point in points]), temps)
-    log = run(folder, "offset", values | {"common": common, "target": target, "load_source": load})
+    load_w, load_l = layout.load_size
+    log = run(folder, "offset", values | {"common": common, "target": target, "load_source": load,
+                                          "load_w": f"{load_w:g}", "load_l": f"{load_l:g}"})
     offset, vo_error = record(folder, "offset.txt", 2, temps)
     if np.max(np.abs(vo_error)) > 1e-4:
         raise ModelError(f"the offset bench leaves VO {np.max(np.abs(vo_error)) * 1e3:.3f} mV from its target")
@@ -191,7 +194,7 @@ def main():
         say("amplifier load without degeneration")
 
     # Fit the model, then run the whole circuit over the same points
-    core, gains = fit_core(folder, values, temps, load)
+    core, gains = fit_core(folder, values, temps, load, layout)
     run(folder, "whole", values)
     transistors, vo, tap, node_a, node_e3, base = record(folder, "whole.txt", 6, temps)
     if np.min(transistors) < WINDOW[0] or np.max(transistors) > WINDOW[1]:
@@ -230,7 +233,9 @@ def main():
         raise ModelError(str(error)) from None
     if not WINDOW[0] < vref_op < WINDOW[1]:
         raise ModelError(f"the noise bench's operating point puts VREF at {vref_op:.4f} V, outside {WINDOW[0]:g} V to {WINDOW[1]:g} V")
-    noise = analyse(folder / "noise_parts.txt", folder / "noise_density.txt", NOISE_BAND, layout.load_parts)
+    parts = noise_parts(netlist)
+    say(f"first-stage load and degeneration: {len(parts.load)} devices; fully-on switches: {', '.join(parts.switches)}")
+    noise = analyse(folder / "noise_parts.txt", folder / "noise_density.txt", NOISE_BAND, parts.load, parts.switches)
     say(f"noise from .noise, {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz: {noise.total_v * 1e6:.2f} uV rms, "
         f"{noise.density_1khz * 1e9:.1f} nV/rtHz at 1 kHz; {noise.resistor_parts} core resistor parts make noise")
     for label, part in noise.groups[:5]:

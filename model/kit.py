@@ -103,10 +103,11 @@ class Layout:
     pair_fingers: int
     pair_area: float
     load_area: float
+    load_size: tuple
     load_source: str
     degeneration: list
-    load_parts: list
     copy_area: float
+    copy_size: tuple
     unit_area: float
     unit_resistor: list
     chains: dict
@@ -180,13 +181,12 @@ def read_layout(core_schematic, amplifier_schematic, converter_schematic):
         raise ModelError(f"{amplifier_schematic} does not hold one xload_dp and one xload_dn")
     load = loads["xload_dp"][0]
     resistors = [words for words in amplifier if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_high_po"]
-    degeneration, names = [], []
+    degeneration = []
     if load[3].upper() != "VSS":
-        degeneration, names = series_chain(resistors, load[3], "VSS", amplifier_schematic)
-        other, other_names = series_chain(resistors, loads["xload_dn"][0][3], "VSS", amplifier_schematic)
+        degeneration, _ = series_chain(resistors, load[3], "VSS", amplifier_schematic)
+        other, _ = series_chain(resistors, loads["xload_dn"][0][3], "VSS", amplifier_schematic)
         if sorted(other) != sorted(degeneration):
             raise ModelError(f"{amplifier_schematic}: the two loads have different degenerations")
-        names += other_names
 
     # Size the I3 copy against the converter's input unit, and R_U
     converter = instances(converter_schematic)
@@ -194,12 +194,97 @@ def read_layout(core_schematic, amplifier_schematic, converter_schematic):
     if any(len(found) != 1 for found in devices.values()):
         raise ModelError(f"{converter_schematic} does not hold one xi3_main and one xinput_main")
     unit_resistor = [(size(words, "w"), size(words, "l")) for words in converter
-                     if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_high_po"]
+                     if len(words) > 4 and words[4].lower() == "sky130_fd_pr__res_high_po" and words[1].lower() != words[2].lower()]
     if not unit_resistor:
         raise ModelError(f"{converter_schematic} holds no segments of R_U")
 
     def area(words):
         return size(words, "w") * size(words, "l")
 
-    return Layout(len(units["A"]), len(units["E2"]), len(units["E3"]), len(pair_a), area(pair_a[0]), area(load), load[3], degeneration,
-                  ["xload_dp", "xload_dn", *names], area(devices["xi3_main"][0]), area(devices["xinput_main"][0]), unit_resistor, chains)
+    def dimensions(words):
+        return size(words, "w"), size(words, "l")
+
+    copy = devices["xi3_main"][0]
+    return Layout(len(units["A"]), len(units["E2"]), len(units["E3"]), len(pair_a), area(pair_a[0]), area(load), dimensions(load), load[3],
+                  degeneration, area(copy), dimensions(copy), area(devices["xinput_main"][0]),
+                  unit_resistor, chains)
+
+
+@dataclass
+class NoiseParts:
+    """Instance names, inside their blocks, of the amplifier's load with its degeneration and of the converter's fully-on switches."""
+    load: list
+    switches: list
+
+
+def subcircuit(path, cell):
+    """Instance lines of one subcircuit of a netlist as word lists, with continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, inside, words_list = False, False, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell.lower()
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            words_list.append(words)
+    if not found:
+        raise ModelError(f"{path} defines no subcircuit {cell}")
+    return words_list
+
+
+def device(words):
+    """The kit model of an instance and the nets before it, in lower case; no model for a subcircuit of the project."""
+    for index, word in enumerate(words[1:], 1):
+        if word.lower().startswith("sky130_fd_pr__"):
+            return word.lower(), [net.lower() for net in words[1:index]]
+    return None, []
+
+
+def noise_parts(netlist):
+    """Find the load and the switches by their nets, so that an extracted block, whose devices are renumbered, is read alike."""
+    loads, resistors = [], []
+    for words in subcircuit(netlist, "mysbend_amplifier"):
+        model, nets = device(words)
+        if model and "nfet" in model and nets[1] == "dn" and {nets[0], nets[2]} & {"dp", "dn"}:
+            loads.append((words[0].lower(), nets))
+        elif model and model.startswith("sky130_fd_pr__res_"):
+            resistors.append((words[0].lower(), nets))
+    if not all(any(side in (nets[0], nets[2]) for _, nets in loads) for side in ("dp", "dn")):
+        raise ModelError(f"{netlist}: mysbend_amplifier has no NMOS load on DP and DN with its gate on DN")
+
+    # Follow the loads' sources through the degeneration, stopping at VSS
+    nodes = {end for _, nets in loads for end in (nets[0], nets[2])} - {"dp", "dn", "vss"}
+    reached, growing = set(), True
+    while growing:
+        growing = False
+        for name, nets in resistors:
+            if name not in reached and nodes & set(nets[:2]):
+                reached.add(name)
+                nodes |= set(nets[:2]) - {"vss"}
+                growing = True
+
+    # The range inverters and the I3 switch
+    switches = []
+    for words in subcircuit(netlist, "mysbend_converter"):
+        model, nets = device(words)
+        if not model or "fet" not in model:
+            continue
+        ends = {nets[0], nets[2]}
+        inverter = nets[1] in ("range", "range_low") and ends & {"range_low", "range_high"} and ends & {"vss", "vdd"}
+        if inverter or (nets[1] == "run" and "e3" in ends):
+            switches.append(words[0].lower())
+    if len(switches) < 5:
+        raise ModelError(f"{netlist}: mysbend_converter shows {len(switches)} of the four range inverter devices and the I3 switch")
+    return NoiseParts(sorted(name for name, _ in loads) + sorted(reached), sorted(switches))

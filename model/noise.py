@@ -17,7 +17,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 # cascode switches of the output units, never VREF. The I3 switch is one too (its nan was seen with
 # fast process at -40 C); it sits in series with the cascoded I3 source, whose output resistance
 # keeps its noise voltage out of I3.
-UNMODELLED = re.compile(r"\.xdut\.xconverter\.(xrange_(low|high)_[np]|xi3_switch)\.")
+SWITCHES = ("xrange_low_n", "xrange_low_p", "xrange_high_n", "xrange_high_p", "xi3_switch")
 
 GROUPS = [
     ("amplifier second stage and compensation", re.compile(r"\.xdut\.xamplifier\.")),
@@ -64,9 +64,13 @@ def leaves(totals):
             if name != "onoise_total" and not any(other.startswith(name + ".") or other.startswith(name + "_") for other in names if other != name)}
 
 
-def analyse(summary, density, band, load_parts=("xload_dp", "xload_dn")):
+def block_parts(block, names):
+    return re.compile(rf"\.xdut\.{block}\.({'|'.join(re.escape(name.lower()) for name in names)})\.")
+
+
+def analyse(summary, density, band, load_parts=("xload_dp", "xload_dn"), switches=SWITCHES):
     """Integrate the noise density and sum each group of devices, with the amplifier's load and its degeneration as one group."""
-    load = re.compile(rf"\.xdut\.xamplifier\.({'|'.join(re.escape(name.lower()) for name in load_parts)})\.")
+    load, unmodelled_parts = block_parts("xamplifier", load_parts), block_parts("xconverter", switches)
     patterns = [("amplifier first-stage load", load), *GROUPS]
     totals = device_totals(summary)
     try:
@@ -87,7 +91,7 @@ def analyse(summary, density, band, load_parts=("xload_dp", "xload_dn")):
     # Refuse a device without a noise figure, unless the kit cannot give one
     parts = leaves(totals)
     unmodelled = sorted(name for name, value in parts.items() if not np.isfinite(value) or value < 0)
-    unexpected = [name for name in unmodelled if not UNMODELLED.search(name)]
+    unexpected = [name for name in unmodelled if not unmodelled_parts.search(name)]
     if unexpected:
         raise ModelError(f"the noise analysis gives {', '.join(unexpected[:4])} no valid figure")
 

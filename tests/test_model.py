@@ -11,7 +11,7 @@ from model import ModelError
 from model.bandgap import Core, Deviation, operating_point, vref
 from model.bench import record
 from model.fit import T0, T0_C, Emitter, Gain, Polynomial, Resistor, fit_emitter, fit_gain, fit_polynomial, fit_resistor, thermal_voltage
-from model.kit import read_layout, read_mismatch
+from model.kit import noise_parts, read_layout, read_mismatch
 from model.mismatch import Gains
 from model.noise import analyse
 
@@ -414,7 +414,7 @@ class Kit(unittest.TestCase):
         with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
             layout = read_layout(self.CORE, self.amplifier(folder), self.CONVERTER)
         self.assertEqual((layout.load_source.upper(), layout.degeneration, layout.load_area), ("VSS", [], 400.0))
-        self.assertEqual(layout.load_parts, ["xload_dp", "xload_dn"])
+        self.assertEqual(layout.load_size, (40.0, 10.0))
 
     def test_degenerated_load(self):
         chain = "\n".join(f"xsource_{side}_{index} {start} {end} VSS sky130_fd_pr__res_high_po w=1.41 l=20"
@@ -423,7 +423,6 @@ class Kit(unittest.TestCase):
             layout = read_layout(self.CORE, self.amplifier(folder, "sdn", "sdp", chain), self.CONVERTER)
         self.assertEqual(layout.load_source, "sdp")
         self.assertEqual(layout.degeneration, [(1.41, 20.0), (1.41, 20.0)])
-        self.assertEqual(len(layout.load_parts), 6)
 
     def test_branched_or_unequal_degeneration_fails(self):
         branched = ("xa sdp dp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=20\nxb dp_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20\n"
@@ -433,6 +432,54 @@ class Kit(unittest.TestCase):
             for resistors in (branched, unequal):
                 with self.assertRaises(ModelError):
                     read_layout(self.CORE, self.amplifier(folder, "sdn", "sdp", resistors), self.CONVERTER)
+
+    def test_noise_parts_of_the_schematics(self):
+        print("\n  finding the load and the switches in the schematics", flush=True)
+        with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
+            netlist = Path(folder, "netlist.spice")
+            netlist.write_text(self.AMPLIFIER.read_text() + self.CONVERTER.read_text())
+            parts = noise_parts(netlist)
+        self.assertEqual(parts.load[:2], ["xload_dn", "xload_dp"])
+        self.assertEqual(len(parts.load), 20)
+        self.assertEqual(parts.switches, ["xi3_switch", "xrange_high_n", "xrange_high_p", "xrange_low_n", "xrange_low_p"])
+
+    def test_noise_parts_of_an_extraction(self):
+        # Renumbered devices, lower-case inner nets, a load finger with source and drain swapped
+        amplifier = """.subckt mysbend_amplifier VDD VSS VP TAIL DP DN G2 VO
+X0 DP DN sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
+X1 sdp DN DP VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
+X2 DN DN sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
+X3 sdp net_4 VSS sky130_fd_pr__res_high_po_1p41 l=34
+X4 net_4 VSS VSS sky130_fd_pr__res_high_po_1p41 l=34
+X5 VSS sdn VSS sky130_fd_pr__res_high_po_1p41 l=34
+X6 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=34
+X7 zero VO VSS sky130_fd_pr__res_high_po_1p41 l=45.6
+C0 DP VSS 1f
+.ends
+"""
+        converter = """.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN
+X0 range_low RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X1 VDD RANGE range_low VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X2 range_high range_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X3 range_high range_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X4 unit2_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+X5 i3_out RUN E3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+.ends
+"""
+        with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
+            netlist = Path(folder, "netlist.spice")
+            netlist.write_text(amplifier + converter)
+            parts = noise_parts(netlist)
+            self.assertEqual(parts.load, ["x0", "x1", "x2", "x3", "x4", "x5"])
+            self.assertEqual(parts.switches, ["x0", "x1", "x2", "x3", "x5"])
+
+            # One inverter device short, or no load at all, fails
+            netlist.write_text(amplifier + converter.replace("X3 range_high range_low VDD", "X3 range_high RUN VDD"))
+            with self.assertRaises(ModelError):
+                noise_parts(netlist)
+            netlist.write_text(amplifier.replace(" DN sdp ", " VP sdp ").replace(" DN DP ", " VP DP ") + converter)
+            with self.assertRaises(ModelError):
+                noise_parts(netlist)
 
     def test_degenerated_gain(self):
         # gm / (1 + (gm + gmbs) R) with R = 0.2 V / 1 uA

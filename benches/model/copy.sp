@@ -23,6 +23,11 @@ vbase xcore.base 0 0
 vvo vo 0 0
 vtail tail 0 0
 
+* Replica of the copy at its gate, source and drain voltages, for its gm/ID
+* The copy itself may be an extracted device whose name is not known here.
+ereplica replica_drain 0 xconverter.i3_tap 0 1
+xreplica replica_drain VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=$copy_w l=$copy_l
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,8 +39,8 @@ wrdata copy.txt current3 v(e3_core)
 * Take the copy's gm/ID at 27 C
 option temp=27
 op
-let copy_gm = @m.xconverter.xi3_main.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let copy_id = @m.xconverter.xi3_main.msky130_fd_pr__pfet_g5v0d10v5[id]
+let copy_gm = @m.xreplica.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let copy_id = @m.xreplica.msky130_fd_pr__pfet_g5v0d10v5[id]
 print copy_gm copy_id
 .endc
 

@@ -25,6 +25,13 @@ enull offset 0 target xdut.vo 100
 rnull offset 0 1g
 iinject 0 xdut.g2 dc 0
 
+* Replica of the load on DP at its terminal voltages, for its small-signal parameters
+* The load itself may be extracted fingers whose names are not known here.
+breplica_drain replica_drain 0 v = v(xdut.g2)
+breplica_gate replica_gate 0 v = v(xdut.dn)
+breplica_source replica_source 0 v = $load_source
+xreplica replica_drain replica_gate replica_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=$load_w l=$load_l
+
 .control
 set num_threads=1
 * Newton and its homotopies, with no pseudo-transient first: a pseudo-transient let A run far
@@ -41,9 +48,9 @@ wrdata offset.txt v(offset) vo_error
 option temp=27
 op
 let offset_quiet = v(offset)
-let load_gm = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let load_gmbs = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
-let load_id = @m.xdut.xamplifier.xload_dp.msky130_fd_pr__nfet_g5v0d10v5[id]
+let load_gm = @m.xreplica.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let load_gmbs = @m.xreplica.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let load_id = @m.xreplica.msky130_fd_pr__nfet_g5v0d10v5[id]
 let load_source_v = $load_source
 print offset_quiet load_gm load_gmbs load_id load_source_v
 alter iinject dc = 1n
