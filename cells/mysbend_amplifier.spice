@@ -45,10 +45,24 @@ xrz_2 rz_1 rz_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrz_3 rz_2 rz_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 xrz_4 rz_3 VO VSS sky130_fd_pr__res_high_po w=1.41 l=45.6
 
-* Estimated wire loads
-cwg2 G2 VSS 10f
-cwdp DP VSS 8f
-cwdn DN VSS 8f
-cwvo VO VSS 15f
+* Dummies
+* The loads' end fingers share their rows' source diffusion, so each has drain and source on
+* sdp or sdn, with gate and body on VSS, and LVS compares them rather than dropping them.
+xmd_1 sdp VSS sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_2 sdp VSS sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_3 sdp VSS sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_4 sdp VSS sdp VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_5 sdn VSS sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_6 sdn VSS sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_7 sdn VSS sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_8 sdn VSS sdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xmd_9 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_10 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_11 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_12 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_13 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_14 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xrd_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
+xrd_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
 
 .ends mysbend_amplifier

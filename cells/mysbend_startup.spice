@@ -28,7 +28,4 @@ xkg2 G2 kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 
 xrun_n RUN kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ small, to load the starved kick node little
 xrun_p RUN kick VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ matches xrun_n
 
-* Estimated wire loads
-cwkick kick VSS 5f
-
 .ends mysbend_startup
