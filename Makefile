@@ -5,6 +5,8 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := signoff/mysbend_core.toml signoff/mysbend_amplifier.toml signoff/mysbend_startup.toml \
+	signoff/mysbend_converter.toml signoff/mysbend_top.toml
 
 # Put the project's Python environment first, because the model and the plots need scipy and matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -42,10 +44,15 @@ gds:
 	  $(PYTHON) $$script || exit 1; \
 	done
 
-# Drawn core with its DRC, LVS and extraction, and its picture
+# Every drawn block and the top with their DRC, LVS and extraction, and the picture of the whole IP
 layout: gds
-	signoff run signoff/mysbend_core.toml --only drc,lvs,pex
-	$(PYTHON) layout/render.py build/layout/mysbend_core.gds doc/layout.png
+	@status=0; \
+	for config in $(DRAWN); do \
+	  echo "== signoff run $$config --only drc,lvs,pex"; \
+	  signoff run $$config --only drc,lvs,pex || status=1; \
+	done; \
+	$(PYTHON) layout/render.py build/layout/mysbend.gds doc/layout.png || status=1; \
+	exit $$status
 
 # Each bench once at the crossings, outside CI; the record is written whatever the verdict
 crossings: gds

@@ -83,10 +83,18 @@ xvp_cap2 VP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, half of the 10 pF o
 xcascode_cap cascode_bias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the bias against IREF steps
 xswitched_cap switched_bias VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, takes the gate charge of units 2 to 4
 
-* Estimated wire loads
-cwire_vp VP VSS 10f
-cwire_rtop rtop VSS 5f
-cwire_cascode cascode_bias VSS 5f
-cwire_switched switched_bias VSS 5f
+* Dummies at the ends of the unit rows, the cascode row and R_U
+xmd_1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_2 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_3 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_4 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_5 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_6 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_7 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_8 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2
+xmd_9 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xmd_10 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
+xrd_1 VSS VSS VSS sky130_fd_pr__res_high_po w=1 l=45
+xrd_2 VSS VSS VSS sky130_fd_pr__res_high_po w=1 l=45
 
 .ends mysbend_converter

@@ -1,10 +1,10 @@
-# Mysbend core layout picture
+# Mysbend layout picture
 
 import sys
 
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mysbend_core.gds"
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mysbend.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "build/layout/layout.png"
 WIDTH = 800
 
