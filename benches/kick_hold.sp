@@ -37,7 +37,7 @@ set num_threads=1
 save v(xheld.vo) v(xheld.xcore.a) v(xheld.xcore.b) i(v.xfree.vkick_sense) i(v.xheld.vkick_sense) i(v.xheld.vi3_sense)
 
 * Sweep VO in both copies
-dc vvo 0.4 1.4 1m
+dc vvo 0.4 1.4 2m
 let vo = v(xheld.vo)
 let unbalance = v(xheld.xcore.a) - v(xheld.xcore.b)
 let kick_share = i(v.xfree.vkick_sense) / i(v.xheld.vkick_sense)

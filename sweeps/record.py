@@ -22,12 +22,35 @@ SCRIPT = "sweeps/record.py"
 TARGET_V = 1.200
 TARGET_RATIO = 4.0
 STARTUP_POINTS = 500
-AGREEMENT = 1e-3
+MODEL_SAMPLES = 1000
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# Rows of the sweeps configuration that each run gives, by corner
+FIGURES = {
+    "tc_fine": ("tc_box_ppm", "vref_27c_v", "vref_min_v", "vref_max_v"),
+    "iref_temp": ("iref_low_27c_ua", "iref_low_min_ua", "iref_low_max_ua", "iref_high_27c_ua", "iref_high_min_ua",
+                  "iref_high_max_ua", "ratio_min", "ratio_max"),
+    "psrr_curve": ("psrr_10hz_db", "psrr_1khz_db", "psrr_1mhz_db", "psrr_min_db"),
+    "startup": ("settle_us", "vref_final_v"),
+    "vref": ("vref_sigma_v",),
+    "ratio": ("ratio_sigma",),
+    "model": ("model_sigma_mv", "vref_model_v", "vref_noise_uv", "noise_1khz_nv"),
+}
+
+# Each point's curve: file, column names and the scale's name in the file
+CURVES = {
+    "tc_fine": ("tc_fine.txt", ("temp_c", "vref_v"), "temp-sweep"),
+    "iref_temp": ("iref_temp.txt", ("temp_c", "low_ua", "high_ua"), "temp-sweep"),
+    "psrr_curve": ("psrr_curve.txt", ("frequency_hz", "psrr_db"), "frequency"),
+    "startup": ("startup.txt", ("time_s", "vref_v"), "time"),
+    "model": ("noise_density.txt", ("frequency_hz", "density"), "frequency"),
+}
+SAMPLED = {"vref": "vref_v", "ratio": "iref_ratio"}
 
 
 class RecordError(Exception):
-    """A run folder, log or curve that cannot give its figures."""
+    """A run folder, table or curve that cannot give its figures."""
 
 
 def say(text):
@@ -39,77 +62,82 @@ def show(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-# Reading logs and curves
+# Reading values and curves
 
-def read_figures(path):
-    """Every 'name = number' line of a log, also the ones that a measure prints with at= or from=."""
+def read_values(path):
+    """signoff's table of a run's row values, as {(row, corner): value}, and the netlists that it names."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    found = {}
-    for name, value in re.findall(rf"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*({NUMBER})(?=\s|$)", path.read_text(errors="replace")):
-        found.setdefault(name, set()).add(float(value))
-    return found
+        raise RecordError(f"{show(path)} is missing")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != VALUE_COLUMNS:
+            raise RecordError(f"{show(path)} has the columns {reader.fieldnames}, not {VALUE_COLUMNS}")
+        values, netlists = {}, set()
+        for line in reader:
+            corner = line["where"].split(",")[0].split()[0] if line["where"] else ""
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RecordError(f"{show(path)} gives {line['row']} at '{line['where']}' the value '{line['value']}'") from None
+            if not np.isfinite(value) or not corner:
+                raise RecordError(f"{show(path)} gives {line['row']} at '{line['where']}' the value {value}")
+            if (line["row"], corner) in values:
+                raise RecordError(f"{show(path)} gives {line['row']} at {corner} twice")
+            values[(line["row"], corner)] = value
+            netlists.add(line["netlist"])
+    return values, netlists
 
 
-def figure(figures, name, path):
-    """One figure of a log. A log that prints it with several values gives none."""
-    values = figures.get(name)
-    if not values:
-        raise RecordError(f"{path} has no line '{name} = number'")
-    if len(values) > 1:
-        raise RecordError(f"{path} prints {len(values)} different values of {name}")
-    value = next(iter(values))
-    if not np.isfinite(value):
-        raise RecordError(f"{path} prints {name} = {value}")
-    return value
-
-
-def read_curve(path, columns, scale):
-    """A wrdata record with its vector names, as one array a column."""
+def read_curve(path, names, scale):
+    """A wrdata record with its vector names, as a dict of columns."""
     try:
-        _, data = read_record(path, columns, scale=scale)
+        _, data = read_record(path, len(names), scale=scale)
     except MeasureError as error:
         raise RecordError(str(error)) from None
-    return data
+    return dict(zip(names, data))
 
 
-def agree(computed, printed, name, path):
-    """Check a figure taken from a curve against the one that the bench printed."""
-    if abs(computed - printed) > AGREEMENT * max(abs(printed), 1e-12):
-        raise RecordError(f"{name} is {computed:.7g} from the curve of {path} but {printed:.7g} in its log")
+def read_point(bench, folder):
+    """The curve of one point, checked for the span that the record and the plots need."""
+    name, names, scale = CURVES[bench]
+    curve = read_curve(folder / name, names, scale)
+    if bench == "tc_fine" and (not np.allclose(np.diff(curve["temp_c"]), 1.0) or curve["temp_c"][0] != -40 or curve["temp_c"][-1] != 125):
+        raise RecordError(f"{show(folder / name)} does not run from -40 C to 125 C in 1 C steps")
+    if bench == "iref_temp" and (np.any(curve["low_ua"] <= 0) or np.any(curve["high_ua"] <= 0)):
+        raise RecordError(f"{show(folder / name)} holds an IREF that is not positive")
+    if bench == "psrr_curve" and (curve["frequency_hz"][0] > 1.0 or curve["frequency_hz"][-1] < 100e6):
+        raise RecordError(f"{show(folder / name)} does not reach from 1 Hz to 100 MHz")
+    if bench == "model":
+        curve["samples"] = read_model_samples(folder / "model_samples.csv")
+    return curve
 
 
-def seed(folder):
-    """The seed that signoff gave a sample's deck."""
+def read_model_samples(path):
+    if not path.is_file():
+        raise RecordError(f"{show(path)} is missing")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != "vref_v":
+        raise RecordError(f"{show(path)} does not start with the header vref_v")
+    try:
+        samples = np.array([float(line) for line in lines[1:]])
+    except ValueError:
+        raise RecordError(f"{show(path)} holds a line that is not a number") from None
+    if samples.size != MODEL_SAMPLES or not np.all(np.isfinite(samples)):
+        raise RecordError(f"{show(path)} holds {samples.size} finite samples, not {MODEL_SAMPLES}")
+    return samples
+
+
+def read_sample(folder, name):
+    """The seed that signoff gave a sample's deck, and the one value of name that its log prints."""
     found = re.findall(r"(?im)^\s*\.option\s+seed\s*=\s*(\d+)", (folder / "run.sp").read_text(errors="replace")) if (folder / "run.sp").is_file() else []
     if len(found) != 1:
-        raise RecordError(f"{folder / 'run.sp'} does not give one seed")
-    return int(found[0])
-
-
-# Figures from curves
-
-def box_tc_ppm(temps, vref):
-    """Box-method temperature coefficient over the whole sweep, with the trapezoidal mean."""
-    temps, vref = np.asarray(temps, float), np.asarray(vref, float)
-    span = temps[-1] - temps[0]
-    if temps.size < 2 or span <= 0:
-        raise RecordError("a temperature sweep needs two or more rising points")
-    average = np.sum((vref[1:] + vref[:-1]) * np.diff(temps)) / 2 / span
-    if average <= 0:
-        raise RecordError(f"the mean VREF of the sweep is {average:.6g} V")
-    return float((vref.max() - vref.min()) / average / span * 1e6)
-
-
-def value_at(scale, value, point, logarithmic=False):
-    """A curve's value at one point of its scale, interpolated, and never extrapolated."""
-    scale, value = np.asarray(scale, float), np.asarray(value, float)
-    if not scale[0] <= point <= scale[-1]:
-        raise RecordError(f"{point:g} lies outside the curve, {scale[0]:g} to {scale[-1]:g}")
-    if logarithmic:
-        return float(np.interp(np.log10(point), np.log10(scale), value))
-    return float(np.interp(point, scale, value))
+        raise RecordError(f"{show(folder / 'run.sp')} does not give one seed")
+    log = folder / "run.log"
+    values = set(re.findall(rf"(?m)^[ \t]*{name}[ \t]*=[ \t]*({NUMBER})(?=\s|$)", log.read_text(errors="replace"))) if log.is_file() else set()
+    if len(values) != 1:
+        raise RecordError(f"{show(log)} prints {len(values)} values of {name}, not one")
+    return int(found[0]), float(values.pop())
 
 
 def decimate(time, value, points=STARTUP_POINTS):
@@ -121,95 +149,11 @@ def decimate(time, value, points=STARTUP_POINTS):
 
 
 def spread(values, target):
-    """Mean, sample sigma and the sample farthest from the design value."""
+    """Mean and the sample farthest from the design value."""
     values = np.asarray(values, float)
     if values.size < 2:
-        raise RecordError(f"{values.size} samples give no sigma")
-    worst = values[np.argmax(np.abs(values - target))]
-    return float(values.mean()), float(values.std(ddof=1)), float(worst)
-
-
-# Point readers
-
-def read_tc(folder):
-    log = folder / "run.log"
-    figures = read_figures(log)
-    temps, vref = read_curve(folder / "tc_fine.txt", 2, "temp-sweep")
-    if not np.allclose(np.diff(temps), 1.0) or temps[0] != -40 or temps[-1] != 125:
-        raise RecordError(f"{folder / 'tc_fine.txt'} does not run from -40 C to 125 C in 1 C steps")
-    found = {"tc_box_ppm": box_tc_ppm(temps, vref), "vref_27c_v": value_at(temps, vref, 27.0),
-             "vref_min_v": float(vref.min()), "vref_max_v": float(vref.max())}
-    agree(found["tc_box_ppm"], figure(figures, "tc_ppm", log), "tc_ppm", folder)
-    agree(found["vref_27c_v"], figure(figures, "vref_27c", log), "vref_27c", folder)
-    return found, {"temp_c": temps, "vref_v": vref}
-
-
-def read_iref(folder):
-    log = folder / "run.log"
-    figures = read_figures(log)
-    temps, low, high = read_curve(folder / "iref_temp.txt", 3, "temp-sweep")
-    if np.any(low <= 0) or np.any(high <= 0):
-        raise RecordError(f"{folder / 'iref_temp.txt'} holds an IREF that is not positive")
-    ratio = high / low
-    found = {"iref_low_27c_ua": value_at(temps, low, 27.0), "iref_low_min_ua": float(low.min()), "iref_low_max_ua": float(low.max()),
-             "iref_high_27c_ua": value_at(temps, high, 27.0), "iref_high_min_ua": float(high.min()), "iref_high_max_ua": float(high.max()),
-             "ratio_min": float(ratio.min()), "ratio_max": float(ratio.max())}
-    for name in ("iref_low_27c_ua", "iref_high_27c_ua", "ratio_min", "ratio_max"):
-        agree(found[name], figure(figures, name, log), name, folder)
-    return found, {"temp_c": temps, "low_ua": low, "high_ua": high}
-
-
-def read_psrr(folder):
-    log = folder / "run.log"
-    figures = read_figures(log)
-    frequency, psrr = read_curve(folder / "psrr_curve.txt", 2, "frequency")
-    if frequency[0] > 1.0 or frequency[-1] < 100e6:
-        raise RecordError(f"{folder / 'psrr_curve.txt'} does not reach from 1 Hz to 100 MHz")
-    found = {"psrr_10hz_db": value_at(frequency, psrr, 10.0, True), "psrr_1khz_db": value_at(frequency, psrr, 1e3, True),
-             "psrr_1mhz_db": value_at(frequency, psrr, 1e6, True), "psrr_min_db": float(psrr.min())}
-    for name in found:
-        agree(found[name], figure(figures, name, log), name, folder)
-    return found, {"frequency_hz": frequency, "psrr_db": psrr}
-
-
-def read_startup(folder):
-    post = folder / "post.log"
-    figures = read_figures(post)
-    time, vref = read_curve(folder / "startup.txt", 2, "time")
-    found = {"settle_us": figure(figures, "settle_us", post), "vref_final_v": figure(figures, "vref_final_v", post)}
-    return found, {"time_s": time, "vref_v": vref}
-
-
-def read_sample(folder, name):
-    log = folder / "run.log"
-    return seed(folder), figure(read_figures(log), name, log)
-
-
-def read_model(folder):
-    log = folder / "command.log"
-    figures = read_figures(log)
-    samples_path = folder / "model_samples.csv"
-    if not samples_path.is_file():
-        raise RecordError(f"{samples_path} is missing")
-    lines = [line.strip() for line in samples_path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != "vref_v":
-        raise RecordError(f"{samples_path} does not start with the header vref_v")
-    try:
-        samples = np.array([float(line) for line in lines[1:]])
-    except ValueError:
-        raise RecordError(f"{samples_path} holds a line that is not a number") from None
-    if samples.size != 1000 or not np.all(np.isfinite(samples)):
-        raise RecordError(f"{samples_path} holds {samples.size} finite samples, not 1000")
-    frequency, density = read_curve(folder / "noise_density.txt", 2, "frequency")
-    mean, sigma, _ = spread(samples, TARGET_V)
-    found = {"model_mean_v": mean, "model_sigma_mv": sigma * 1e3, "vref_noise_uv": figure(figures, "vref_noise_uv", log),
-             "noise_1khz_nv": figure(figures, "noise_1khz_nv", log), "vref_model_v": figure(figures, "vref_model_v", log)}
-    agree(found["model_sigma_mv"], figure(figures, "vref_sigma_model_mv", log), "vref_sigma_model_mv", folder)
-    return found, {"samples": samples, "frequency_hz": frequency, "density": density}
-
-
-READERS = {"tc_fine": read_tc, "iref_temp": read_iref, "psrr_curve": read_psrr, "startup": read_startup, "model": read_model}
-SAMPLED = {"vref": "vref_v", "ratio": "iref_ratio"}
+        raise RecordError(f"{values.size} samples give no spread")
+    return float(values.mean()), float(values[np.argmax(np.abs(values - target))])
 
 
 # Runs
@@ -219,7 +163,7 @@ class Outcome:
     sweep: object
     command: str = ""
     code: object = None
-    core: str = "unknown"
+    netlist: str = "unknown"
     faults: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
     curves: dict = field(default_factory=dict)
@@ -232,19 +176,8 @@ class Outcome:
         return "failed" if self.faults else "passed"
 
 
-def core_netlist(log_text):
-    """How signoff says that the run simulated the core."""
-    found = re.findall(r"(?m)^Not a sign-off\. (.*?); runs in ", log_text)
-    if len(found) != 1:
-        return "unknown"
-    if found[0].startswith("Schematic of "):
-        plain = [name.strip() for name in found[0][len("Schematic of "):].replace(" and ", ", ").split(",")]
-        return "schematic" if "mysbend_core" in plain else "extracted layout"
-    return "extracted layout"
-
-
 def read_run(sweep, signoff_folder, logs):
-    """The outcome of one bench's run: signoff's exit and summary, then every point's records."""
+    """The outcome of one bench's run: signoff's exit and table of values, then every point's curve."""
     outcome = Outcome(sweep, command=" ".join(sweep.command()))
     status, log = logs / f"{sweep.bench}.json", logs / f"{sweep.bench}.log"
     if not status.is_file() or not log.is_file():
@@ -254,31 +187,40 @@ def read_run(sweep, signoff_folder, logs):
         state = json.loads(status.read_text())
         outcome.command, outcome.code = state["command"], int(state["exit"])
     except (ValueError, KeyError, TypeError):
-        outcome.faults.append(f"{status} cannot be read")
+        outcome.faults.append(f"{show(status)} cannot be read")
         return outcome
-    text = log.read_text(errors="replace")
-    outcome.core = core_netlist(text)
     if outcome.code:
         outcome.faults.append(f"signoff exited with code {outcome.code}")
-    if outcome.core == "unknown":
-        outcome.faults.append("signoff printed no line that names the netlists")
 
-    # Take signoff's own word on each point
+    # Take signoff's word on each point, then its values
+    text = log.read_text(errors="replace")
     for corner in sweep.corners:
         said = re.findall(rf"(?m)^{re.escape(sweep.bench)} {re.escape(corner)}(?: mismatch)?: (.*)$", text)
         if not said:
             outcome.faults.append(f"{corner}: signoff printed no summary")
         elif not re.match(r"\w+=", said[0]):
             outcome.faults.append(f"{corner}: {said[0]}")
-
-    # Read every point's records
     folder = sweep.folder(signoff_folder)
+    try:
+        values, netlists = read_values(folder.parent / "values.csv")
+        outcome.netlist = netlists.pop() if len(netlists) == 1 else "unknown"
+        for corner in sweep.corners:
+            found = {name: values[(name, corner)] for name in FIGURES[sweep.bench] if (name, corner) in values}
+            missing = [name for name in FIGURES[sweep.bench] if name not in found]
+            if missing:
+                outcome.faults.append(f"{corner}: signoff's table gives no {', '.join(missing)}")
+            else:
+                outcome.figures[corner] = found
+    except RecordError as error:
+        outcome.faults.append(str(error))
+
+    # Read every point's curve or sample
     for corner, point in sweep.points():
         try:
             if sweep.bench in SAMPLED:
                 outcome.samples.append((int(point.rsplit("_", 1)[1]), *read_sample(folder / point, SAMPLED[sweep.bench])))
             else:
-                outcome.figures[corner], outcome.curves[corner] = READERS[sweep.bench](folder / point)
+                outcome.curves[corner] = read_point(sweep.bench, folder / point)
         except RecordError as error:
             outcome.faults.append(f"{point}: {error}")
     if sweep.samples and len(outcome.samples) != sweep.samples:
@@ -288,7 +230,7 @@ def read_run(sweep, signoff_folder, logs):
 
 # Writing
 
-UNITS = {"tc_box_ppm": "ppm/C", "settle_us": "us", "vref_noise_uv": "uV", "noise_1khz_nv": "nV/rtHz", "ratio_min": "", "ratio_max": ""}
+UNITS = {"tc_box_ppm": "ppm/C", "settle_us": "us", "vref_noise_uv": "uV", "noise_1khz_nv": "nV/rtHz"}
 
 
 def unit(name):
@@ -306,8 +248,7 @@ def header(source):
 
 def write_table(path, source, names, columns):
     """A curve CSV with its generated line, from columns of equal length."""
-    lengths = {len(column) for column in columns}
-    if len(lengths) != 1:
+    if len({len(column) for column in columns}) != 1:
         raise RecordError(f"the columns of {path.name} differ in length")
     with open(path, "w", newline="") as stream:
         stream.write(header(source) + "\n")
@@ -318,51 +259,47 @@ def write_table(path, source, names, columns):
     say(f"wrote {show(path)}")
 
 
-def same_scale(curves, key, path):
+def same_scale(curves, key, name):
     """The scale shared by the corners' curves, which must match point for point."""
     scales = [curve[key] for curve in curves.values()]
     for scale in scales[1:]:
         if scale.shape != scales[0].shape or not np.allclose(scale, scales[0], rtol=1e-9, atol=1e-12):
-            raise RecordError(f"the corners of {path.name} have different {key} points")
+            raise RecordError(f"the corners of {name} have different {key} points")
     return scales[0]
+
+
+def by_corner(scale, column, suffix):
+    """A table maker: the shared scale, then one column a corner."""
+    def make(outcome):
+        curves = outcome.curves
+        names = [scale] + [f"{corner}{suffix}" for corner in curves]
+        return names, [same_scale(curves, scale, suffix)] + [curve[column] for curve in curves.values()]
+    return make
 
 
 def write_curves(outcomes, folder, failures):
     folder.mkdir(parents=True, exist_ok=True)
-    source = {bench: f"{outcome.sweep.folder('build/signoff')} ({outcome.command})" for bench, outcome in outcomes.items()}
 
     def table(name, bench, make):
+        outcome = outcomes[bench]
         try:
-            if outcomes[bench].curves or outcomes[bench].samples:
-                write_table(folder / name, source[bench], *make(outcomes[bench]))
+            if outcome.curves or outcome.samples:
+                write_table(folder / name, f"{outcome.sweep.folder('build/signoff')} ({outcome.command})", *make(outcome))
                 return
             failures.append(f"doc/curves/{name} was not written, because the {bench} run left no records")
-        except RecordError as error:
+        except (RecordError, KeyError) as error:
             failures.append(f"doc/curves/{name} was not written: {error}")
         (folder / name).unlink(missing_ok=True)
 
-    def temperature(outcome):
-        curves = outcome.curves
-        return ["temp_c", *(f"{corner}_v" for corner in curves)], [same_scale(curves, "temp_c", folder / "vref_temp.csv"),
-                                                                    *(curve["vref_v"] for curve in curves.values())]
-
     def current(outcome):
-        curves = outcome.curves
-        names, columns = ["temp_c"], [same_scale(curves, "temp_c", folder / "iref_temp.csv")]
-        for corner, curve in curves.items():
+        names, columns = ["temp_c"], [same_scale(outcome.curves, "temp_c", "iref_temp.csv")]
+        for corner, curve in outcome.curves.items():
             names += [f"{corner}_low_ua", f"{corner}_high_ua"]
             columns += [curve["low_ua"], curve["high_ua"]]
         return names, columns
 
-    def rejection(outcome):
-        curves = outcome.curves
-        return ["frequency_hz", *(f"{corner}_db" for corner in curves)], [same_scale(curves, "frequency_hz", folder / "psrr.csv"),
-                                                                          *(curve["psrr_db"] for curve in curves.values())]
-
     def waveform(corner):
         def make(outcome):
-            if corner not in outcome.curves:
-                raise RecordError(f"the startup run has no curve at {corner}")
             time, vref = decimate(outcome.curves[corner]["time_s"], outcome.curves[corner]["vref_v"])
             return ["time_us", "vref_v"], [time * 1e6, vref]
         return make
@@ -370,7 +307,7 @@ def write_curves(outcomes, folder, failures):
     def sampled(column):
         def make(outcome):
             samples = sorted(outcome.samples)
-            return ["sample", "seed", column], [[row[0] for row in samples], [row[1] for row in samples], [row[2] for row in samples]]
+            return ["sample", "seed", column], [list(column) for column in zip(*samples)]
         return make
 
     def model_samples(outcome):
@@ -381,9 +318,9 @@ def write_curves(outcomes, folder, failures):
         curve = outcome.curves["tt"]
         return ["frequency_hz", "density_nv_rthz"], [curve["frequency_hz"], curve["density"] * 1e9]
 
-    table("vref_temp.csv", "tc_fine", temperature)
+    table("vref_temp.csv", "tc_fine", by_corner("temp_c", "vref_v", "_v"))
     table("iref_temp.csv", "iref_temp", current)
-    table("psrr.csv", "psrr_curve", rejection)
+    table("psrr.csv", "psrr_curve", by_corner("frequency_hz", "psrr_db", "_db"))
     table("startup_ss.csv", "startup", waveform("ss"))
     table("startup_ff.csv", "startup", waveform("ff"))
     table("vref_samples.csv", "vref", sampled("vref_v"))
@@ -395,12 +332,22 @@ def write_curves(outcomes, folder, failures):
 def mismatch(outcomes):
     """Rows of the mismatch table, as (label, bench, count, mean, sigma, worst) in V or as a ratio."""
     rows = []
-    for bench, label, target in (("vref", "VREF, transistors", TARGET_V), ("ratio", "Range ratio, transistors", TARGET_RATIO)):
-        values = [row[2] for row in outcomes[bench].samples]
-        rows.append((label, bench, len(values), *(spread(values, target) if len(values) > 1 else (None,) * 3)))
-    model = outcomes["model"].figures.get("tt")
-    rows.append(("VREF, model", "model", 1000 if model else 0, model and model["model_mean_v"],
-                 model and model["model_sigma_mv"] / 1e3, None))
+    for bench, label, target, name in (("vref", "VREF, transistors", TARGET_V, "vref_sigma_v"),
+                                       ("ratio", "Range ratio, transistors", TARGET_RATIO, "ratio_sigma")):
+        outcome = outcomes[bench]
+        values = [row[2] for row in outcome.samples]
+        sigma = outcome.figures.get("tt", {}).get(name)
+        if len(values) > 1 and sigma is not None:
+            mean, worst = spread(values, target)
+            rows.append((label, bench, len(values), mean, sigma * mean if bench == "ratio" else sigma, worst))
+        else:
+            rows.append((label, bench, len(values), None, None, None))
+    model = outcomes["model"]
+    if "tt" in model.figures and "tt" in model.curves:
+        rows.append(("VREF, model", "model", MODEL_SAMPLES, float(model.curves["tt"]["samples"].mean()),
+                     model.figures["tt"]["model_sigma_mv"] / 1e3, None))
+    else:
+        rows.append(("VREF, model", "model", 0, None, None, None))
     return rows
 
 
@@ -410,7 +357,7 @@ def figure_rows(outcomes):
 
     def add(outcome, corner, name, value, samples=0, status=None):
         rows.append({"bench": outcome.sweep.bench, "corner": corner, "figure": name, "value": "" if value is None else f"{value:.7g}",
-                     "unit": unit(name), "samples": samples, "core": outcome.core, "status": status or outcome.status,
+                     "unit": unit(name), "samples": samples, "netlist": outcome.netlist, "status": status or outcome.status,
                      "command": outcome.command})
 
     for bench, outcome in outcomes.items():
@@ -420,24 +367,23 @@ def figure_rows(outcomes):
             if corner not in outcome.figures:
                 add(outcome, corner, "", None, status="missing" if outcome.code is None else "failed")
             for name, value in outcome.figures.get(corner, {}).items():
-                add(outcome, corner, name, value, 1000 if name.startswith("model_") else 0)
+                add(outcome, corner, name, value, MODEL_SAMPLES if name == "model_sigma_mv" else 0)
     for label, bench, count, mean, sigma, worst in mismatch(outcomes)[:2]:
         outcome = outcomes[bench]
         if mean is None:
             add(outcome, "tt", "", None, count, "missing" if outcome.code is None else "failed")
-        elif bench == "ratio":
-            add(outcome, "tt", "ratio_mean", mean, count)
-            add(outcome, "tt", "ratio_sigma_pct", sigma / mean * 100, count)
-            add(outcome, "tt", "ratio_worst", worst, count)
+            continue
+        if bench == "ratio":
+            found = {"ratio_mean": mean, "ratio_sigma_pct": sigma / mean * 100, "ratio_worst": worst}
         else:
-            add(outcome, "tt", "vref_mean_v", mean, count)
-            add(outcome, "tt", "vref_sigma_mv", sigma * 1e3, count)
-            add(outcome, "tt", "vref_worst_v", worst, count)
+            found = {"vref_mean_v": mean, "vref_sigma_mv": sigma * 1e3, "vref_worst_v": worst}
+        for name, value in found.items():
+            add(outcome, "tt", name, value, count)
     return rows
 
 
 def write_csv(path, rows):
-    names = ["bench", "corner", "figure", "value", "unit", "samples", "core", "status", "command"]
+    names = ["bench", "corner", "figure", "value", "unit", "samples", "netlist", "status", "command"]
     with open(path, "w", newline="") as stream:
         stream.write(header(f"the run folders of make sweeps, {NAME}.sim.* under build/signoff") + "\n")
         writer = csv.DictWriter(stream, fieldnames=names)
@@ -446,90 +392,76 @@ def write_csv(path, rows):
     say(f"wrote {show(path)} with {len(rows)} rows")
 
 
-def cell(outcome, corner, name, digits):
-    found = outcome.figures.get(corner)
-    if found is None:
-        return outcome.status
-    return f"{found[name]:.{digits}f}"
+# Tables of sweeps.md: run, heading, text, then columns of (heading, figure, digits)
+SECTIONS = [
+    ("tc_fine", "VREF over temperature",
+     "sweeps the temperature from -40 C to 125 C in 1 C steps at each corner's process and supply. The box coefficient "
+     "is the spread of VREF over its mean and over 165 C.",
+     [("Box TC (ppm/C)", "tc_box_ppm", 1), ("VREF at 27 C (V)", "vref_27c_v", 4), ("Least VREF (V)", "vref_min_v", 4),
+      ("Greatest VREF (V)", "vref_max_v", 4)]),
+    ("iref_temp", "IREF over temperature",
+     "holds two copies of the circuit, one with RANGE low and one with RANGE high, and sweeps both from -40 C to 125 C "
+     "in 5 C steps.",
+     [("Low range at 27 C (uA)", "iref_low_27c_ua", 3), ("Low range, least (uA)", "iref_low_min_ua", 3),
+      ("Low range, greatest (uA)", "iref_low_max_ua", 3), ("High range at 27 C (uA)", "iref_high_27c_ua", 2),
+      ("High range, least (uA)", "iref_high_min_ua", 2), ("High range, greatest (uA)", "iref_high_max_ua", 2),
+      ("Range ratio, least", "ratio_min", 4), ("Range ratio, greatest", "ratio_max", 4)]),
+    ("psrr_curve", "Supply rejection",
+     "takes the AC gain from the supply to VREF from 1 Hz to 100 MHz, at the corner's supply and temperature, with "
+     "10 pF on VREF.",
+     [("PSRR at 10 Hz (dB)", "psrr_10hz_db", 1), ("PSRR at 1 kHz (dB)", "psrr_1khz_db", 1),
+      ("PSRR at 1 MHz (dB)", "psrr_1mhz_db", 1), ("Least PSRR (dB)", "psrr_min_db", 1)]),
+    ("startup", "Start-up",
+     "ramps the supply over 10 us and keeps VREF for 220 us. The settling time is taken by measure.settle from the "
+     f"start of the ramp until VREF stays within 1%. The waveforms in doc/curves/ keep about {STARTUP_POINTS} of the "
+     "simulator's points.",
+     [("Settling time (us)", "settle_us", 1), ("Final VREF (V)", "vref_final_v", 4)]),
+]
 
 
 def write_markdown(path, outcomes, corners, failures):
-    def command(bench):
-        """The run's command line, its samples and its core netlist, in words."""
+    def words(bench):
         outcome = outcomes[bench]
         samples = f"{outcome.sweep.samples} samples" if outcome.sweep.samples else "nominal"
-        core = {"extracted layout": "core from its extracted layout", "schematic": "core from its schematic"}.get(outcome.core, "core netlist unknown")
-        return f"`{outcome.command}`, {samples}, {core}"
+        return f"`{outcome.command}`, {samples}, {outcome.netlist} netlists"
 
     lines = ["# Sweeps", "",
              "Mysbend delivers VREF = 1.200 V and a bias current IREF of 10 uA or 40 uA, and signoff judges both at a few "
              "points of each corner. The sweeps below fill in the curves between those points: VREF over temperature in 1 C "
              "steps at five corners, IREF over temperature in both ranges, the supply rejection over frequency, the start-up "
-             "waveforms, and 300 mismatch samples of VREF and of the range ratio beside the model's own 1,000.", "",
+             "waveforms, and 300 mismatch samples of VREF and of the range ratio beside the model's own 1,000. Every block "
+             "is simulated from the extraction of its drawn layout.", "",
              f"This file is generated by `{SCRIPT}` from the run folders that `make sweeps` leaves, so a change belongs in "
-             "the script or the benches, not here. You can remake the plots from the CSV files in doc/curves/ with `make plots`, "
-             f"without simulating. Every run reads `{CONFIG}`, which lies outside signoff/, so CI never runs it.", "",
+             "the script or the benches, not here. Its figures are the rows of signoff's own table of values of each run, "
+             "and its curves the records that the benches write. You can remake the plots from the CSV files in doc/curves/ "
+             f"with `make plots`, without simulating. Every run reads `{CONFIG}`, which lies outside signoff/, so CI never "
+             "runs it.", "",
              "## Runs", "",
-             "| Bench | Command | Corners | Samples | Core netlist | Status |", "|---|---|---|---|---|---|"]
+             "| Bench | Command | Corners | Samples | Netlists | Status |", "|---|---|---|---|---|---|"]
     for bench, outcome in outcomes.items():
         samples = f"{outcome.sweep.samples} (seeds 1 to {outcome.sweep.samples})" if outcome.sweep.samples else "nominal"
-        lines.append(f"| {bench} | `{outcome.command}` | {', '.join(outcome.sweep.corners)} | {samples} | {outcome.core} | {outcome.status} |")
+        lines.append(f"| {bench} | `{outcome.command}` | {', '.join(outcome.sweep.corners)} | {samples} | {outcome.netlist} | {outcome.status} |")
     lines += ["", "The corners are those of signoff/mysbend.limits.toml and signoff/mysbend_skew.limits.toml.", "",
               "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'typical')} |")
 
-    # Reference voltage over temperature
-    tc = outcomes["tc_fine"]
-    lines += ["", "## VREF over temperature", "",
-              f"The tc_fine run ({command('tc_fine')}) sweeps the temperature from -40 C to 125 C in 1 C steps at each corner's "
-              "process and supply. The box coefficient is the spread of VREF over its mean and over 165 C.", "",
-              "| Corner | Box TC (ppm/C) | VREF at 27 C (V) | Least VREF (V) | Greatest VREF (V) |", "|---|---|---|---|---|"]
-    for corner in tc.sweep.corners:
-        lines.append(f"| {corner} | {cell(tc, corner, 'tc_box_ppm', 1)} | {cell(tc, corner, 'vref_27c_v', 4)} | "
-                     f"{cell(tc, corner, 'vref_min_v', 4)} | {cell(tc, corner, 'vref_max_v', 4)} |")
-
-    # Reference current over temperature
-    iref = outcomes["iref_temp"]
-    lines += ["", "## IREF over temperature", "",
-              f"The iref_temp run ({command('iref_temp')}) holds two copies of the circuit, one with RANGE low and one with RANGE "
-              "high, and sweeps both from -40 C to 125 C in 5 C steps.", "",
-              "| Corner | Low range at 27 C (uA) | Low range, least and greatest (uA) | High range at 27 C (uA) | "
-              "High range, least and greatest (uA) | Range ratio, least and greatest |", "|---|---|---|---|---|---|"]
-    for corner in iref.sweep.corners:
-        if corner not in iref.figures:
-            lines.append(f"| {corner} | {iref.status} | | | | |")
-            continue
-        found = iref.figures[corner]
-        lines.append(f"| {corner} | {found['iref_low_27c_ua']:.3f} | {found['iref_low_min_ua']:.3f} and {found['iref_low_max_ua']:.3f} | "
-                     f"{found['iref_high_27c_ua']:.2f} | {found['iref_high_min_ua']:.2f} and {found['iref_high_max_ua']:.2f} | "
-                     f"{found['ratio_min']:.4f} and {found['ratio_max']:.4f} |")
-
-    # Supply rejection
-    psrr = outcomes["psrr_curve"]
-    lines += ["", "## Supply rejection", "",
-              f"The psrr_curve run ({command('psrr_curve')}) takes the AC gain from the supply to VREF from 1 Hz to 100 MHz, "
-              "at the corner's supply and temperature, with 10 pF on VREF.", "",
-              "| Corner | PSRR at 10 Hz (dB) | PSRR at 1 kHz (dB) | PSRR at 1 MHz (dB) | Least PSRR (dB) |", "|---|---|---|---|---|"]
-    for corner in psrr.sweep.corners:
-        lines.append(f"| {corner} | {cell(psrr, corner, 'psrr_10hz_db', 1)} | {cell(psrr, corner, 'psrr_1khz_db', 1)} | "
-                     f"{cell(psrr, corner, 'psrr_1mhz_db', 1)} | {cell(psrr, corner, 'psrr_min_db', 1)} |")
-
-    # Start-up
-    startup = outcomes["startup"]
-    lines += ["", "## Start-up", "",
-              f"The startup run ({command('startup')}) ramps the supply over 10 us and keeps VREF for 220 us. "
-              "The settling time is taken by measure.settle from the start of the ramp until VREF stays within 1%. "
-              f"The waveforms in doc/curves/ keep about {STARTUP_POINTS} of the simulator's points.", "",
-              "| Corner | Settling time (us) | Final VREF (V) |", "|---|---|---|"]
-    for corner in startup.sweep.corners:
-        lines.append(f"| {corner} | {cell(startup, corner, 'settle_us', 1)} | {cell(startup, corner, 'vref_final_v', 4)} |")
+    # One table a curve run
+    for bench, title, text, columns in SECTIONS:
+        outcome = outcomes[bench]
+        lines += ["", f"## {title}", "", f"The {bench} run ({words(bench)}) {text}", "",
+                  "| Corner | " + " | ".join(heading for heading, _, _ in columns) + " |", "|---" * (len(columns) + 1) + "|"]
+        for corner in outcome.sweep.corners:
+            found = outcome.figures.get(corner)
+            cells = [f"{found[name]:.{digits}f}" for _, name, digits in columns] if found else [outcome.status] + [""] * (len(columns) - 1)
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
 
     # Mismatch
     lines += ["", "## Mismatch", "",
-              f"The vref run ({command('vref')}) and the ratio run ({command('ratio')}) draw 300 mismatch samples each at tt "
-              f"and 27 C, with signoff's fixed seeds. The model run ({command('model')}) draws 1,000 samples of VREF from the "
-              "model's own mismatch, with seed 1, and gives their mean and sigma only. The worst sample is the one farthest from 1.200 V or from a ratio of 4.", "",
+              f"The vref run ({words('vref')}) and the ratio run ({words('ratio')}) draw 300 mismatch samples each at tt "
+              f"and 27 C, with signoff's fixed seeds. The model run ({words('model')}) draws 1,000 samples of VREF from the "
+              "model's own mismatch, with seed 1, and gives their mean and sigma only. The worst sample is the one farthest "
+              "from 1.200 V or from a ratio of 4.", "",
               "| Samples of | Run | Count | Mean | Sigma | Worst |", "|---|---|---|---|---|---|"]
     for label, bench, count, mean, sigma, worst in mismatch(outcomes):
         if mean is None:

@@ -20,12 +20,6 @@ CASE = ROOT / "tests" / "cases" / "sweeps_tc"
 SLOPE_V_PER_C = 24e-6
 
 
-def line(slope=SLOPE_V_PER_C):
-    """VREF as a straight line about 1.2 V at the sweep's centre, from -40 C to 125 C."""
-    temps = np.arange(-40.0, 126.0)
-    return temps, 1.2 + slope * (temps - 42.5)
-
-
 class Scratch(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="sweeps_"))
@@ -33,113 +27,93 @@ class Scratch(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def case(self, log=None, curve=None):
-        """A copy of the tc case, with its log or curve replaced."""
+    def case(self, values=None, curve=None):
+        """A copy of the tc case, with its table of values or curve replaced."""
         folder = self.folder / "tt"
         shutil.copytree(CASE, folder)
-        if log is not None:
-            (folder / "run.log").write_text(log)
+        if values is not None:
+            (folder / "values.csv").write_text(values)
         if curve is not None:
             (folder / "tc_fine.txt").write_text(curve)
         return folder
 
 
-class BoxCoefficient(unittest.TestCase):
-    def test_line(self):
-        print("sweeps: box TC of a straight line", flush=True)
-        self.assertAlmostEqual(record.box_tc_ppm(*line()), 20.0, places=9)
+class Values(Scratch):
+    def test_known_table(self):
+        print("sweeps: signoff's table of values", flush=True)
+        values, netlists = record.read_values(CASE / "values.csv")
+        self.assertEqual(values[("tc_box_ppm", "tt")], 20.0)
+        self.assertEqual(values[("vref_27c_v", "tt")], 1.199628)
+        self.assertEqual(netlists, {"configured"})
 
-    def test_steeper_line(self):
-        temps, vref = line(2 * SLOPE_V_PER_C)
-        self.assertAlmostEqual(record.box_tc_ppm(temps, vref), 40.0, places=9)
+    def test_corner_with_its_conditions(self):
+        text = "row,where,value,unit,netlist\nvref_sigma_v,\"tt temp=27, sigma of 300 samples\",0.0065,V,extracted\n"
+        values, _ = record.read_values(self.case(values=text) / "values.csv")
+        self.assertEqual(values, {("vref_sigma_v", "tt"): 0.0065})
 
-    def test_needs_a_sweep(self):
-        with self.assertRaises(RecordError):
-            record.box_tc_ppm([27.0], [1.2])
+    def test_bad_tables_fail(self):
+        good = (CASE / "values.csv").read_text()
+        for text, reason in ((good.replace("row,where", "name,where"), "columns"),
+                             (good.replace("1.199628", "nan"), "value"),
+                             (good.replace("1.199628", "high"), "value 'high'"),
+                             (good + "tc_box_ppm,tt,21,ppm/C,configured\n", "twice")):
+            with self.assertRaisesRegex(RecordError, reason):
+                record.read_values(self.case(values=text) / "values.csv")
+            shutil.rmtree(self.folder / "tt")
+        with self.assertRaisesRegex(RecordError, "missing"):
+            record.read_values(self.folder / "values.csv")
 
 
-class TemperatureRecord(Scratch):
-    def test_known_record(self):
-        print("sweeps: tc case record", flush=True)
-        figures, curve = record.read_tc(CASE)
-        self.assertAlmostEqual(figures["tc_box_ppm"], 20.0, places=9)
-        self.assertAlmostEqual(figures["vref_27c_v"], 1.2 + SLOPE_V_PER_C * (27 - 42.5), places=9)
-        self.assertAlmostEqual(figures["vref_min_v"], 1.2 - SLOPE_V_PER_C * 82.5, places=9)
+class Curves(Scratch):
+    def test_known_curve(self):
+        print("sweeps: tc case curve", flush=True)
+        curve = record.read_point("tc_fine", CASE)
         self.assertEqual(curve["temp_c"].size, 166)
-
-    def test_printed_figure_twice_as_large(self):
-        text = (CASE / "run.log").read_text().replace("tc_ppm = 2.0000000000e+01", "tc_ppm = 4.0000000000e+01")
-        with self.assertRaisesRegex(RecordError, "tc_ppm"):
-            record.read_tc(self.case(log=text))
-
-    def test_missing_figure(self):
-        text = "\n".join(row for row in (CASE / "run.log").read_text().splitlines() if not row.startswith("tc_ppm"))
-        with self.assertRaisesRegex(RecordError, "no line 'tc_ppm"):
-            record.read_tc(self.case(log=text))
+        self.assertAlmostEqual(curve["vref_v"][0], 1.2 - SLOPE_V_PER_C * 82.5, places=9)
 
     def test_missing_curve(self):
         folder = self.case()
         (folder / "tc_fine.txt").unlink()
         with self.assertRaisesRegex(RecordError, "missing"):
-            record.read_tc(folder)
+            record.read_point("tc_fine", folder)
 
     def test_garbled_curve(self):
         rows = (CASE / "tc_fine.txt").read_text().splitlines()
         rows[40] = "-1.0000000000e+00  nan-ish"
         with self.assertRaises(RecordError):
-            record.read_tc(self.case(curve="\n".join(rows)))
+            record.read_point("tc_fine", self.case(curve="\n".join(rows)))
 
     def test_wrong_header(self):
         rows = (CASE / "tc_fine.txt").read_text().splitlines()
         rows[0] = " time  v(vref)"
         with self.assertRaises(RecordError):
-            record.read_tc(self.case(curve="\n".join(rows)))
+            record.read_point("tc_fine", self.case(curve="\n".join(rows)))
 
     def test_coarse_steps(self):
         rows = (CASE / "tc_fine.txt").read_text().splitlines()
         with self.assertRaisesRegex(RecordError, "1 C steps"):
-            record.read_tc(self.case(curve="\n".join(rows[:1] + rows[1::5])))
+            record.read_point("tc_fine", self.case(curve="\n".join(rows[:1] + rows[1::5])))
 
-
-class Logs(Scratch):
-    def test_measure_and_print_lines(self):
-        figures = record.read_figures(CASE / "run.log")
-        self.assertEqual(record.figure(figures, "vref_27c", "log"), 1.199628)
-        self.assertEqual(record.figure(figures, "tc_ppm", "log"), 20.0)
-
-    def test_disagreeing_lines(self):
-        path = self.folder / "run.log"
-        path.write_text("vref_v = 1.19\nvref_v = 1.21\n")
-        with self.assertRaisesRegex(RecordError, "different values"):
-            record.figure(record.read_figures(path), "vref_v", path)
-
-    def test_missing_log(self):
-        with self.assertRaisesRegex(RecordError, "missing"):
-            record.read_figures(self.folder / "run.log")
-
-    def test_sample_seed(self):
+    def test_sample_seed_and_value(self):
         folder = self.folder / "tt_sample_7"
         folder.mkdir()
         (folder / "run.sp").write_text("* run at tt\n.option seed=7 \n.temp 27\n")
         (folder / "run.log").write_text("vref_v              =  1.196608e+00 from=  1.300000e-04 to=  1.500000e-04\n")
         self.assertEqual(record.read_sample(folder, "vref_v"), (7, 1.196608))
+        (folder / "run.log").write_text("vref_v = 1.19\nvref_v = 1.21\n")
+        with self.assertRaisesRegex(RecordError, "2 values"):
+            record.read_sample(folder, "vref_v")
         (folder / "run.sp").write_text("* run at tt\n")
         with self.assertRaisesRegex(RecordError, "seed"):
             record.read_sample(folder, "vref_v")
 
-    def test_core_netlist(self):
-        said = "Not a sign-off. Schematic of mysbend_amplifier, mysbend_startup, mysbend_converter; runs in build/x/spec\n"
-        self.assertEqual(record.core_netlist(said), "extracted layout")
-        self.assertEqual(record.core_netlist(said.replace("mysbend_amplifier", "mysbend_core, mysbend_amplifier")), "schematic")
-        self.assertEqual(record.core_netlist("SIGNOFF ERROR: no such bench\n"), "unknown")
-
 
 class Statistics(unittest.TestCase):
     def test_spread(self):
-        mean, sigma, worst = record.spread([1.19, 1.20, 1.21, 1.23], 1.200)
+        mean, worst = record.spread([1.19, 1.20, 1.21, 1.23], 1.200)
         self.assertAlmostEqual(mean, 1.2075, places=12)
-        self.assertAlmostEqual(sigma, float(np.std([1.19, 1.20, 1.21, 1.23], ddof=1)), places=12)
         self.assertEqual(worst, 1.23)
+        self.assertEqual(record.spread([1.23, 1.16], 1.200)[1], 1.16)
 
     def test_one_sample(self):
         with self.assertRaises(RecordError):
@@ -151,11 +125,6 @@ class Statistics(unittest.TestCase):
         self.assertTrue(450 <= kept.size <= 600)
         self.assertEqual((kept[0], kept[-1]), (time[0], time[-1]))
         np.testing.assert_array_equal(values, kept * 2)
-
-    def test_value_at_refuses_to_extrapolate(self):
-        with self.assertRaises(RecordError):
-            record.value_at([1.0, 10.0], [0.0, 1.0], 100.0)
-        self.assertAlmostEqual(record.value_at([1.0, 100.0], [0.0, 2.0], 10.0, logarithmic=True), 1.0)
 
 
 class MissingRuns(Scratch):
@@ -175,13 +144,31 @@ class MissingRuns(Scratch):
         self.assertTrue(rows[0].startswith("# generated by sweeps/record.py"))
         self.assertTrue(all(",missing," in row for row in rows[2:]))
 
+    def test_complete_run(self):
+        sweep = Run("tc_fine", ("tt",))
+        logs, spec = self.folder / "logs", self.folder / "signoff" / "mysbend_sweeps.sim.tc_fine" / "spec"
+        logs.mkdir()
+        (spec / "tc_fine").mkdir(parents=True)
+        shutil.copy(CASE / "values.csv", spec / "values.csv")
+        shutil.copytree(CASE, spec / "tc_fine" / "tt")
+        (logs / "tc_fine.json").write_text(json.dumps({"command": "signoff sim x tc_fine", "exit": 0, "seconds": 1.0}))
+        (logs / "tc_fine.log").write_text("tc_fine tt: tc_ppm=20, vref_27c=1.1996\n")
+        outcome = record.read_run(sweep, self.folder / "signoff", logs)
+        self.assertEqual((outcome.status, outcome.netlist), ("passed", "configured"))
+        self.assertEqual(outcome.figures["tt"]["tc_box_ppm"], 20.0)
+        self.assertEqual(outcome.curves["tt"]["temp_c"].size, 166)
+
+        # A row missing from the table fails the run
+        (spec / "values.csv").write_text("\n".join(line for line in (CASE / "values.csv").read_text().splitlines() if "vref_min_v" not in line))
+        outcome = record.read_run(sweep, self.folder / "signoff", logs)
+        self.assertIn("tt: signoff's table gives no vref_min_v", outcome.faults)
+
     def test_failed_exit_is_a_failure(self):
         sweep = Run("psrr_curve", ("tt",))
         logs = self.folder / "logs"
         logs.mkdir()
         (logs / "psrr_curve.json").write_text(json.dumps({"command": "signoff sim x psrr_curve", "exit": 1, "seconds": 1.0}))
-        (logs / "psrr_curve.log").write_text("psrr_curve tt: ngspice: Timestep too small; see run.log\n"
-                                             "Not a sign-off. Schematic of mysbend_amplifier; runs in x\n")
+        (logs / "psrr_curve.log").write_text("psrr_curve tt: ngspice: Timestep too small; see run.log\n")
         outcome = record.read_run(sweep, self.folder / "signoff", logs)
         self.assertEqual(outcome.status, "failed")
         self.assertIn("signoff exited with code 1", outcome.faults)
