@@ -249,3 +249,64 @@ scratch copy of its first cut on the schematic core. Findings 19 to 23 are serio
      - Row vo_recovery at tt, ss and ff and vo_recovery_skew at sf and fs, which hold VP at its
        kicked level for 50 us and time VO's return, and row range_ratio_mismatch, in whose 50
        samples the latch of the 7/2 M6 showed.
+
+Review of the drawn blocks
+--------------------------
+
+Once every block was drawn, the layout scripts, the drawn cells and their extractions were read for
+matching, parasitics and the benches' reach into the blocks. L1 to L6 below are the points found.
+None fails a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Benches that read a device of the amplifier, start-up or converter by name (the model's
+       offset and copy benches, startup_offset, kick_hold, the noise grouping) find nothing once
+       the block is extracted, because Magic renumbers the devices.
+     - Serious
+     - The benches use kit replicas held at the drawn device's terminal voltages, sense currents
+       at block ports, and find devices by their nets. The nets that benches probe are labelled
+       in the layouts.
+     - Rows model_agreement, vref_noise, startup_offset and kick_hold with every block
+       extracted, and ``tests/test_model.py``.
+   * - L2
+     - Planted faults that patch a drawn block's schematic alone move no figure, because signoff
+       simulates the extraction of the GDS as built.
+     - Serious
+     - no_miller and no_kick patch the layout scripts too and rebuild with ``make gds``.
+     - Faults of ``signoff/mysbend.toml``.
+   * - L3
+     - The amplifier's two nine-segment degeneration chains cannot share a centroid in one row;
+       their centroids lie 0.21 um apart.
+     - Minor
+     - None. A gradient of 1% over the 40 um row moves the two chains by about 0.005% against
+       each other.
+     - Row vref_sigma (mismatch of the drawn amplifier's load through the model's share).
+   * - L4
+     - The converter's units are 15/6 fingers, in another model bin than the schematic's 120/6
+       device, with about 0.2% less current per width.
+     - Minor
+     - None. The shift is common to every unit, so the range ratio and I3's share of the unit
+       do not see it.
+     - Rows converter_ratio, range_ratio and function_typical.
+   * - L5
+     - Magic's resistance extraction changes the core's circuit at its PNP array, so the
+       precision ground and emitter wires cannot be extracted with their resistance.
+     - Minor
+     - Every block keeps capacitance extraction. An estimate, not a run, from the met2 and met3
+       sheet resistance (about 0.125 and 0.047 ohm/sq) puts the drops of the core's emitter wires
+       below 20 uV and that of its ground bus below 0.3 mV at the core's 15 uA.
+     - ``doc/design_notes.md``, section "Every block drawn".
+   * - L6
+     - The routing channel and the white space round the start-up take about 39% of the IP's
+       area.
+     - Minor
+     - Left for the floor plan that the enable input will change.
+     - Row mysbend.area_um2 of ``signoff/mysbend_top.toml``.

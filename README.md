@@ -43,13 +43,12 @@ half a unit, because R_NL raises the gain from the amplifier's offset and noise 
 pulls VP and G2 low until VO passes 0.75 V to 1.13 V (depending on corner and temperature), and
 then draws only its starved pull-up current.
 
-The core is drawn (`layout/mysbend_core.py`, 354 um x 100 um). Its 7 x 5 PNP array has Q1 in the
-centre, Q2's eight units around it, Q3's two units on either side of that ring and 24 dummies. R_A
-and R_A' are interleaved on one centroid in a row of w = 1.41 um segments, and so are the two
-halves of R_NL. The input pair is a common-centroid array of six 20/20 fingers a side with dummy
-fingers, and C_F is one 100 um MIM plate.
+Every block is drawn by a short klayout.db script in `layout/`, and `layout/mysbend.py` places the
+four blocks, joins them and writes the IP's GDS and its LEF abstract. The whole IP is 483.7 um by
+327.5 um (0.158 mm2). Every figure below is taken with every block simulated from the extraction of
+its layout.
 
-![Drawn core](doc/layout.png)
+![Drawn IP](doc/layout.png)
 
 ## Ports
 
@@ -128,6 +127,74 @@ Open items, rows that are not met and parts that are not built yet are listed in
 `signoff/pending`, which `make check` prints. The design failures met on the way are in
 `doc/design_notes.md`, and the review of the plan is in `doc/design_review.rst`.
 
+## Layout
+
+Each block is one cell, drawn by its own script on the shared primitives of `layout/devices.py`
+(boxes, vias, a row of MOS fingers in its tap ring, a row of res_high_po segments, a MIM plate).
+The geometry of those primitives and the rules that shaped the blocks are in
+`doc/layout_notes.md`.
+
+| Cell | Script | Size (um) | Matching |
+|---|---|---|---|
+| mysbend_core | `layout/mysbend_core.py` | 353.7 x 103.0 | 7 x 5 PNP array with Q1 in the centre, Q2's eight units round it, Q3's two units on either side and 24 dummies. R_A and R_A' interleaved on one centroid, and so are the two halves of R_NL, with dummy segments at the row ends. Input pair as six 20/20 fingers a side in common centroid with dummy fingers. C_F is one 100 um MIM plate. |
+| mysbend_amplifier | `layout/mysbend_amplifier.py` | 197.9 x 110.7 | First-stage loads as eight 20/10 fingers a side in four rows ordered DP, DN, DN, DP, with a dummy at each row end. Their two degeneration chains interleaved in one row (dummy, ABBA four times, AB, dummy). Tail and output-stage load as 15/6 fingers in one ring, the tail in the middle. M6 as four 20/2 fingers. The Miller capacitor (45 um MIM) over its zero resistor. |
+| mysbend_startup | `layout/mysbend_startup.py` | 70.5 x 30.2 | The starved pull-up chain folded into three rows of three 0.42/20 fingers, the detector and the G2 kick in one row, the VP kick and the RUN inverter beside them. |
+| mysbend_converter | `layout/mysbend_converter.py` | 199.1 x 183.5 | The input unit, the four output units and I3's copy as eight 15/6 fingers each, in four rows of drain-sharing pairs whose upper two rows repeat the lower two turned through 180 degrees, so every unit has the array's centroid, with dummies at the row ends. Their cascodes as 20/1 islands placed symmetrically. R_U as eight w = 1 segments with a dummy at each end. The OTA's pair as 20/4 fingers in ABBA order in its own well. Two 50 um MIM plates for VP and two for the cascode biases. |
+
+The top cell places the core below a routing channel and the amplifier, converter and start-up
+above it. Every block brings its ports to met3 pads on the edge that faces the channel. Each net
+between the blocks runs on one met3 trunk in the channel, and each pad drops onto its trunk through
+a straight met4 wire. The five ports of the IP are the trunks' ends at the left edge, so the LEF
+abstract `build/layout/mysbend.lef` has these pins, all on met3, and covers every other metal
+from li1 to met4 as obstruction:
+
+| Pin | Use | Rectangle (um, x1 y1 x2 y2) |
+|---|---|---|
+| VSS | ground | 0.000 106.000 3.000 110.000 |
+| VREF | signal, output | 0.000 111.500 3.000 112.500 |
+| RANGE | signal, input | 0.000 131.500 3.000 132.500 |
+| IREF | signal, output | 0.000 134.000 3.000 135.000 |
+| VDD | power | 0.000 136.500 3.000 140.500 |
+
+`cells/mysbend.sym` is an xschem symbol of the IP with the five ports, in the order of the
+subcircuit `mysbend` in `cells/mysbend.spice`. Place it in your schematic and include that file in
+your simulation.
+
+Each drawn block and the top is judged alone by a configuration of kind analog in `signoff/`,
+which runs KLayout's and Magic's DRC, LVS in netgen, Magic's extraction, the block's own row on a
+plain deck and a planted slip in its layout script that must fail LVS:
+
+| Configuration | Row | Limit | tt | ss | ff | Planted slip |
+|---|---|---|---|---|---|---|
+| mysbend_core | VREF where V(A) = V(B), 27 C (core_vref_27c) | 1.185 V to 1.215 V | CORE_TT | CORE_SS | CORE_FF | a Q2 unit's emitter wired to A |
+| mysbend_amplifier | first stage's DC gain with a kit PMOS pair (the project's own) | at least 250 | AMP_TT | AMP_SS | AMP_FF | two load fingers' drain on DN |
+| mysbend_startup | release level's margin below VO's 1.185 V and above VEB (the project's own) | at least 0.05 V | REL_TT | REL_SS | REL_FF | the chain's rows left apart at pu6 |
+| mysbend_converter | range ratio with VREF forced at 1.200 V, -40 C, 27 C and 125 C (converter_ratio) | 3.88 to 4.12 | CONV_TT | CONV_SS | CONV_FF | unit 1's cascode on unit 2's source |
+| mysbend_top | VREF at 27 C of the whole IP, flattened and extracted (top_vref_27c) | 1.185 V to 1.215 V | TOP_TT | TOP_SS | TOP_FF | the amplifier's TAIL and DN wires swapped |
+
+The amplifier's gain needs at least 250 so that M6's current, which falls by about half from
+-40 C to 125 C, moves the offset by less than about 0.1 mV. The start-up's margin is the smaller
+of the release level's distance below VO's lowest operating value (VO equals VREF at DC) and its
+distance above VEB of a kit PNP unit at Q1's current. The top configuration is the one place where
+the wires between the blocks are extracted.
+
+Reading the layouts found the points below. None of them fails a row.
+- The amplifier's two degeneration chains have nine segments each, which cannot share a
+  centroid exactly in one row: their centroids lie 0.21 um (a ninth of a pitch) apart.
+- The first-stage loads' end dummies share their row's source diffusion, so they sit on sdp and
+  sdn and load those nodes with their junctions. LVS keeps and compares them.
+- The converter's units and the amplifier's PMOS are drawn as 15 um fingers, because wider
+  fingers break Magic's latch-up rule. A 15/6 finger falls in another model bin than the
+  schematic's 120/6 device, and its current per width is about 0.2% lower. The shift is the same
+  for every unit, so the range ratio does not see it, and IREF at tt matches the schematic's to
+  four digits.
+- The VP decoupling plates of the converter lie over its unit array and cascodes, and the
+  converter's left column leaves space unused above the range logic.
+- Magic's resistance extraction fails on the core's PNP array, so every block is extracted with
+  capacitance only (`doc/design_notes.md`).
+- The channel between the blocks and the white space round the start-up take about 39% of the
+  IP's area. A tighter floor plan is left until the blocks change for the enable input.
+
 ## Model
 
 `model/` is the bandgap's equations in Python (numpy and scipy). The model bench
@@ -143,7 +210,11 @@ with a run of the whole circuit over the same points. It also draws 1,000 mismat
 degeneration when the amplifier has one, the PNPs, every resistor chain, and the I3 copy against
 the converter's input unit), and reads the output noise of VREF from `.noise` after checking that
 the core's poly resistors make noise. The model's benches use the core's internal nodes tap, A, B,
-E2 and base, so the drawn core must keep them as labels. The equations and fits have known-answer
+E2 and base, the amplifier's sdp and the converter's i3_tap, so the drawn blocks keep them as
+labels. Because an extracted block's devices are renumbered, the benches read the first-stage
+load's and the I3 copy's small-signal parameters from a kit device of the schematic's size held at
+the drawn device's terminal voltages, and the noise analysis finds the load, its degeneration and
+the converter's fully-on switches by their nets. The equations and fits have known-answer
 tests in `tests/test_model.py`, among them the curvature that R_NL cancels in an ideal core. The planted fault
 `tests/faults/q2_emitter_open.patch` leaves one Q2 unit without its emitter in both the core's
 schematic and its layout script. It is entered twice in signoff/mysbend.toml, and it takes VREF at
@@ -156,7 +227,7 @@ The datasheet, written as a user guide with its curves, is [doc/datasheet.md](do
 ## Getting started
 
 ```
-make gds      # draw the core into build/layout/mysbend_core.gds
+make gds      # draw every block and the top into build/layout/, with the LEF abstract
 make typ      # the whole circuit at tt in both ranges: VREF, IREF and the supply current
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
@@ -166,8 +237,9 @@ at one corner and prints its error against the transistors at each temperature p
 `make sweeps` runs the long records that CI does not (VREF in 1 C steps at five corners, IREF and
 PSRR curves, the start-up waveforms, 300 mismatch samples of the vref and ratio benches and the
 model's 1,000) and writes `doc/sweeps.md`, `doc/sweeps.csv`, the curves in `doc/curves/` and the
-datasheet's plots. `make plots` redraws the plots from the committed curves alone. `make layout` draws the core, runs
-its DRC, LVS and extraction, and renders `doc/layout.png` with `layout/render.py`. `make crossings`
+datasheet's plots. `make plots` redraws the plots from the committed curves alone. `make layout` draws every
+block and the top, runs the DRC, LVS and extraction of every drawn configuration, and renders
+`doc/layout.png` of the whole IP with `layout/render.py`. `make crossings`
 runs the crossings and writes `doc/crossings.md` with `crossings/record.py`, whatever the verdict.
 The benches are plain ngspice decks in `benches/`. `benches/loop.sp` measures both loops by
 Tian's method, with the probe between the amplifier's VO and the core's VO, and between the
@@ -178,8 +250,10 @@ which you run by hand with ngspice from its folder.
 ## Tools
 
 The project needs ngspice 45, Python 3 with numpy, scipy, matplotlib and klayout (the PyPI
-package, for the layout script), all installed in `build/venv` by `make venv`, Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), the SKY130 kit
+package, for the layout scripts), all installed in `build/venv` by `make venv`, Magic, netgen and
+KLayout (which signoff runs for DRC, LVS and extraction), xschem (for the test of the symbol), the SKY130 kit
 (sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row
 against the locked limits in `signoff/*.limits.toml`. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the
-Python packages in `build/venv`, draws the core with `make gds` and runs `make check`.
+Python packages in `build/venv`, draws every block and the top with `make gds` and runs
+`make check`.

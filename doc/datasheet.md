@@ -74,9 +74,8 @@ it.
 
 Every figure in this table comes from `signoff run` on signoff/mysbend.toml (corners tt, ss and ff)
 and on signoff/mysbend_skew.toml (corners sf and fs) in the CI run of `.ci/run` on a clean clone
-(the "CI run" below), unless its row names another run. In those runs the core is simulated from
-the extraction of its drawn layout, and the amplifier, start-up and converter from their
-schematics with estimated wire loads. The corners are tt (3.0 V, 27 C), ss (2.7 V, -40 C, res and
+(the "CI run" below), unless its row names another run. In those runs every block is simulated
+from the extraction of its drawn layout. The corners are tt (3.0 V, 27 C), ss (2.7 V, -40 C, res and
 cap high), ff (3.6 V, 125 C, res and cap low), sf (2.7 V, -40 C, res high) and fs (2.7 V, 125 C,
 res low). Min and max are taken over the five corners, and typ is the tt corner.
 
@@ -113,7 +112,7 @@ circuit's VREF, the amplifier's systematic offset times the gain of about 17.
 ## Typical curves
 
 The curves come from one run of `make sweeps`, whose record is in [sweeps.md](sweeps.md) with
-the runs that made each figure. The core is extracted in every one of them. `doc/plot.py` draws
+the runs that made each figure. Every block is extracted in every one of them. `doc/plot.py` draws
 them from the CSV files in `doc/curves/`.
 
 ![VREF over temperature at the five corners](vref_temp.png)
@@ -167,7 +166,7 @@ within 2 us of a RANGE edge.
 ## Noise
 
 The output noise of VREF comes from ngspice's `.noise` analysis of the whole circuit with the
-extracted core, taken by the model bench at each corner's own temperature (tt at 27 C, ss at -40 C,
+extracted blocks, taken by the model bench at each corner's own temperature (tt at 27 C, ss at -40 C,
 ff at 125 C) and integrated from 10 Hz to 100 kHz. ngspice has no periodic noise analysis, but the
 IP holds no clock, so this analysis covers its noise in full. Before it reports the figure, the
 bench checks that the core's poly resistors make thermal noise (166 resistor parts of the
@@ -198,7 +197,7 @@ I_NLb = (VEB1 - Vos - VEB3) / R_NL', R_A (I1 + I_NLa) = R_A' (I2 + I_NLb) - Vos,
 V(tap) = R_B (IB1 + IB2 + IB3) + VEB1 + R_A (I1 + I_NLa),
 VREF = VO = V(tap) + R7 (V(tap) / R8 + I1 + I_NLa + I2 + I_NLb),
 
-with I3 scaled by VREF, from fits of block benches that run on the extracted core at the same
+with I3 scaled by VREF, from fits of block benches that run on the extracted blocks at the same
 corner. The fits give VEB(T) of Q1, Q2 and Q3 in the form
 VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) (eta of 5.46, 5.54 and 5.49 at tt), beta(T) of
 each at its own current density (14.5, 14.1 and 14.5 at 27 C), the temperature coefficients of
@@ -226,15 +225,39 @@ the model's own VREF to 1.162 V at tt.
 
 ## Layout
 
-![Drawn core](layout.png)
+![Drawn IP](layout.png)
 
-The drawn core is 354 um by 100 um. Its 7 x 5 PNP array has Q1 in the centre, the eight units of Q2
-around it, the two units of Q3 on either side of that ring and 24 dummies. R_A and R_A' are
-interleaved segment by segment on one centroid, as are the two halves of R_NL, with dummy segments
-at the row ends. The amplifier's input pair is a common-centroid array of six 20/20 um fingers a
-side with dummy fingers at the row ends, and C_F is one 100 um MIM plate. `signoff run
-signoff/mysbend_core.toml` passes DRC in KLayout's and Magic's rules, LVS in netgen and extraction
-in Magic. The amplifier, start-up and converter are not drawn.
+The IP is 483.7 um by 327.5 um (0.158 mm2). The core sits below a routing channel, and the
+amplifier, the converter and the start-up above it. The nets between the blocks run on met3 in
+the channel, and the five ports end at the left edge on met3, where the LEF abstract puts its
+pins:
+
+| Pin | Use | Rectangle (um, x1 y1 x2 y2) |
+|---|---|---|
+| VSS | ground | 0.000 106.000 3.000 110.000 |
+| VREF | signal, output | 0.000 111.500 3.000 112.500 |
+| RANGE | signal, input | 0.000 131.500 3.000 132.500 |
+| IREF | signal, output | 0.000 134.000 3.000 135.000 |
+| VDD | power | 0.000 136.500 3.000 140.500 |
+
+`make gds` writes the GDS and the abstract into `build/layout/`, and the abstract covers every
+other metal from li1 to met4 as obstruction, so route over the IP only above met4. An xschem
+symbol with the five ports is in `cells/mysbend.sym`.
+
+The blocks are matched where their figures rest on it. The core's 7 x 5 PNP array has Q1 in the
+centre, the eight units of Q2 round it, the two units of Q3 on either side and 24 dummies. R_A
+and R_A' are interleaved segment by segment on one centroid, as are the two halves of R_NL, and
+the amplifier's input pair is a common-centroid array of six 20/20 um fingers a side. In the
+amplifier, the two first-stage loads are interleaved in rows ordered DP, DN, DN, DP, and their
+degeneration chains share one row. In the converter, the input unit, the four output units and
+I3's copy are eight 15/6 um fingers each in one array whose upper half repeats the lower half
+turned through 180 degrees, so every unit has the same centroid. R_U is a row of unit segments
+with a dummy at each end.
+
+Each block and the top pass DRC in KLayout's and Magic's rules, LVS in netgen and extraction in
+Magic, each in a configuration of its own. Every figure of this datasheet is taken with every
+block simulated from the extraction of its layout, with capacitance only, because Magic's
+resistance extraction fails on the core's PNP array.
 
 ## Design limits
 
@@ -251,8 +274,6 @@ in Magic. The amplifier, start-up and converter are not drawn.
   At tt the box coefficient is 10.4 ppm/C.
 - While the start-up kick pulls VP low during power-up, IREF overshoots to 24.8 uA at 17.8 us
   after the start of the ramp at tt, for about 1 us. Do not rely on IREF before VREF has settled.
-- The amplifier, start-up and converter are simulated from their schematics with estimated wire
-  loads. Only the core is drawn and extracted.
 - Every figure is untrimmed. The trim pins and their procedure are not part of this release.
 
 The rows and items that are still open are listed in `signoff/pending`, which `make check`

@@ -224,6 +224,47 @@ gain of about 18 from the offset. The residual is a symmetric bow of about 2 mV 
 this I3 cannot reach, and sigma wins that conflict. At sf and fs the base-current term sets the
 coefficient, as before.
 
+## Every block drawn
+
+The runs named here are `signoff run` and `signoff sim` of the configuration that the note names,
+with every block extracted unless it says otherwise.
+
+**Benches lost their probes once the blocks were extracted.** Magic renumbers the devices of an
+extracted block (X0, X1, ...), so the model's offset and copy benches, which read gm and ID of
+`xload_dp` and `xi3_main` by name, the startup_offset bench, which shifted the threshold of
+`xload_dp`, the kick_hold bench, which read the kick device's and I3's currents, and the model's
+noise grouping, which named the load and the fully-on switches, could no longer find them. Fix:
+the model benches read a kit device of the schematic's size held at the drawn device's terminal
+voltages; startup_offset builds the IP from its blocks and draws a share of the first stage's tail
+current from DP, the unbalance that a load mismatch makes; kick_hold senses the kick and I3 with
+zero-volt sources at the block ports; and the model finds the load, its degeneration and the
+switches by their nets. At tt, with the schematic blocks, the model's figures did not move
+(0.199 mV, 6.44 mV, 151.6 uV rms), kick_hold read 0.280 V at ss as before, and startup_offset
+23.2 us against 22.9 us. Each inner net that a bench probes (tap, A, B, E2, base, sdp, sdn, kick,
+i3_tap, range_low, range_high) is labelled in its block's layout.
+
+**Two planted faults were no longer caught.** no_miller and no_kick patched the amplifier's and the
+start-up's schematics only, and with a layout key signoff simulates the extraction of the GDS as
+built, so core_loop and startup still passed. Fix: both patches also change the block's layout
+script, and their entries rebuild with `make gds`. A first cut of no_miller left out only the capm
+layer; the via3 array then joined the two plates, which shorted G2 to the zero resistor and gave LVS
+and the loop bench no clean figure. The patch now reserves the plate's place and draws nothing
+there. It reads 14.0 deg of core phase margin at tt.
+
+**Resistance extraction fails on the core.** With `parasitics = "rc"` on mysbend_core, signoff
+reports that Magic's resistance extraction changed the circuit (four PNP device classes in the
+layout against three in the schematic, and one net more), and no bench gets a netlist. Fix: every
+block keeps capacitance extraction ("c").
+
+**The kick_hold bench took over 7 min at ss.** Its DC sweep of two extracted IPs in 1 mV steps set
+the length of the whole configuration's run. Fix: 2 mV steps, which keep the release and balance
+levels to 2 mV against a margin of 0.28 V.
+
+**Wide PMOS fingers broke the latch-up rule.** A row of ten 30 um fingers from `mos_array` failed
+Magic's rule that every p+ diffusion lies within 15 um of an n-tap contact (seven errors in the
+amplifier, 22 in the converter). Fix: fingers of 15 um, so the amplifier's tail, output-stage load
+and the converter's units are fingers of 15/6.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. As VO rises
