@@ -1,5 +1,6 @@
 # Mysbend drawing primitives
 
+import os
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -74,6 +75,16 @@ class Drawing:
         self.square("met3", x, y, 0.5)
         self.square("met4", x, y, 0.4)
 
+    def stack(self, x, y):
+        """via1 and via2 on one spot, from met1 up to met3."""
+        self.via1(x, y)
+        self.via2(x, y)
+
+    def pad(self, net, x, y, width=2.0):
+        """Port pad on met3, 2 um high with its bottom edge at y, labelled at its centre."""
+        self.box("met3", x - width / 2, y, x + width / 2, y + 2.0)
+        self.label("met3", net, x, y + 1.0)
+
     def vwire(self, layer, x, y1, y2, width):
         self.box(layer, x - width / 2, y1, x + width / 2, y2)
 
@@ -87,9 +98,10 @@ class Drawing:
         self.top.shapes(self.index[layer]).insert(region)
 
     def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
-        size = self.top.dbbox()
-        print(f"wrote {path}, {size.width():.2f} x {size.height():.2f} um")
+        box = self.top.dbbox()
+        print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um, from ({box.left:.2f}, {box.bottom:.2f})")
 
 
 # MOS finger rows

@@ -115,7 +115,6 @@ for net, (bottom, top) in trunk_y.items():
     if net in PORTS:
         d.label("met3", net, PIN_LENGTH / 2, (bottom + top) / 2)
 
-os.makedirs(FOLDER, exist_ok=True)
 d.write(OUTPUT)
 
 # Write the abstract: the size, a pin on the end of each port trunk, and every metal as obstruction

@@ -1,7 +1,5 @@
 # Mysbend error amplifier layout
 
-import os
-
 from devices import HEAD, Drawing, join_heads, mim, mos_array, resistor_row
 
 OUTPUT = "build/layout/mysbend_amplifier.gds"
@@ -100,8 +98,7 @@ def wire_array(array, lines, ring_net, riser_x, above=1.0):
 def ring_to_bus(array, net, x):
     """Via stack on the ring's bottom strip and a met3 drop to the bus."""
     y = array.ring[1] + 0.25
-    d.via1(x, y)
-    d.via2(x, y)
+    d.stack(x, y)
     to_bus(net, x, y)
 
 
@@ -234,8 +231,7 @@ to_bus("G2", exit_x, exit_y)
 # Draw the pins and buses
 print("drawing pins and buses")
 for net, x, width in PINS:
-    d.box("met3", x - width / 2, 0.0, x + width / 2, 2.0)
-    d.label("met3", net, x, 1.0)
+    d.pad(net, x, 0.0, width)
     to_bus(net, x, 1.0)
 for net, xs in bus_taps.items():
     d.hwire("met2", bus_y[net], min(xs) - 0.3, max(xs) + 0.3, 0.5)
@@ -245,7 +241,4 @@ channel.sort()
 for (xa, net_a), (xb, net_b) in zip(channel, channel[1:]):
     assert xb - xa >= 0.9 or net_a == net_b, (xa, net_a, xb, net_b)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 d.write(OUTPUT)
-box = d.top.dbbox()
-print(f"bounding box ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})")

@@ -298,12 +298,11 @@ for net in PADS:
     x += width + 3.0
 for net, x in pad_x.items():
     width = PAD_WIDTH.get(net, 2.0)
-    d.box("met3", x - width / 2, 0.0, x + width / 2, 2.0)
+    d.pad(net, x, 0.0, width)
     d.vwire("met3", x, 1.0, BUS_Y[net] + 0.2, 1.0 if width > 2 else 0.5)
     for offset in ((-0.3, 0.3) if width > 2 else (0.0,)):
         d.via2(x + offset, BUS_Y[net])
     bus_taps[net].append(x)
-    d.label("met3", net, x, 1.0)
 
 # Draw the channel buses
 for net, xs in bus_taps.items():
@@ -318,9 +317,6 @@ for net in INNER_LABELS:
         y, end = next((y, end) for _, line_net, y, end in lines if line_net == net)
         d.label("met2", net, end - 0.16, y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-box = d.top.dbbox()
-print(f"cell from ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f})")
 for net, x in pad_x.items():
     print(f"  pad {net} at ({x:.2f}, 1.00)")
 d.write(OUTPUT)

@@ -277,13 +277,7 @@ def input_pair(x0, y0):
             d.vwire("met3", RISER_X[net], min(ys) - 0.2, JOG_Y + 0.25, 0.5)
             d.hwire("met3", JOG_Y, min(x, RISER_X[net]) - 0.25, max(x, RISER_X[net]) + 0.25, 0.5)
             d.vwire("met3", x, JOG_Y - 0.25, PAD_Y, 0.5)
-            pad(net, x)
-
-
-def pad(net, x, width=2.0):
-    """Port pad on met3 along the top edge, where the top cell lands its wire."""
-    d.box("met3", x - width / 2, PAD_Y, x + width / 2, PAD_Y + 2.0)
-    d.label("met3", net, x, PAD_Y + 1.0)
+            d.pad(net, x, PAD_Y)
 
 
 def bus_pad(net, x, width=2.0):
@@ -293,7 +287,7 @@ def bus_pad(net, x, width=2.0):
         d.via2(x + offset, BUS_Y[net])
     d.vwire("met3", x, BUS_Y[net] - 0.2, PAD_Y, wire)
     bus_taps[net].append(x)
-    pad(net, x, width)
+    d.pad(net, x, PAD_Y, width)
 
 
 # Filter capacitor
@@ -348,5 +342,4 @@ for net, xs in bus_taps.items():
 for net in BUS_LABELS:
     d.label("met2", net, min(bus_taps[net]), BUS_Y[net])
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 d.write(OUTPUT)

@@ -39,12 +39,6 @@ def column(row, net):
     return [x for x, name in row.columns if name == net]
 
 
-def stack(x, y):
-    """via1 and via2 on one spot, from met1 up to met3."""
-    d.via1(x, y)
-    d.via2(x, y)
-
-
 def to_ring(x, row):
     """met1 from a column down into the tap strip below its row."""
     d.vwire("met1", x, row.base - 1.45, row.base + 0.05, 0.29)
@@ -81,9 +75,9 @@ print("wiring the chain")
 tie_x = chain[0].gates[0][0]
 for row in chain:
     d.hwire("met1", row.contact_y, row.gates[0][0], row.gates[-1][0], 0.3)
-    stack(tie_x, row.contact_y)
+    d.stack(tie_x, row.contact_y)
 tie_y = vp_array.ring[3] - 0.25
-stack(tie_x, tie_y)
+d.stack(tie_x, tie_y)
 d.vwire("met3", tie_x, tie_y, chain[2].contact_y, 0.4)
 for lower, upper, net in ((chain[0], chain[1], "pu6"), (chain[1], chain[2], "pu3")):
     x = column(lower, net)[0]
@@ -140,24 +134,20 @@ pads["RUN"] = (run_x, PAD)
 vss_x = kick_gates[0]
 strip_y = detector_array.ring[1] + 0.25
 for x in (vss_x - 0.5, vss_x + 0.5):
-    stack(x, strip_y)
+    d.stack(x, strip_y)
 d.vwire("met3", vss_x, PAD_Y, strip_y, 1.4)
 pads["VSS"] = (vss_x, WIDE_PAD)
 
 vdd_x = (column(detector_row, "G2")[0] + detector_array.ring[2]) / 2
 vdd_y = chain_array.ring[1] + 0.25
-stack(vdd_x, vdd_y)
+d.stack(vdd_x, vdd_y)
 d.vwire("met3", vdd_x, PAD_Y, vdd_y, 0.4)
 pads["VDD"] = (vdd_x, WIDE_PAD)
 
 for net, (x, width) in pads.items():
     if net not in ("VSS", "VDD"):
         d.via2(x, PAD_Y)
-    d.box("met3", x - width / 2, 0.0, x + width / 2, PAD)
-    d.label("met3", net, x, PAD_Y)
+    d.pad(net, x, 0.0, width)
     print(f"pad {net} at ({x:.3f}, {PAD_Y:.3f})")
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 d.write(OUTPUT)
-box = d.top.dbbox()
-print(f"bounding box ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})")

@@ -113,8 +113,8 @@ class Layout:
     chains: dict
 
 
-def instances(path):
-    """Instance lines of a netlist as word lists, with continuations joined."""
+def netlist_lines(path):
+    """The lines of a netlist without comments, with continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
@@ -125,7 +125,12 @@ def instances(path):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    return [line.split() for line in lines if line[0].lower() == "x"]
+    return lines
+
+
+def instances(path):
+    """Instance lines of a netlist as word lists."""
+    return [line.split() for line in netlist_lines(path) if line[0].lower() == "x"]
 
 
 def size(words, name):
@@ -218,19 +223,9 @@ class NoiseParts:
 
 
 def subcircuit(path, cell):
-    """Instance lines of one subcircuit of a netlist as word lists, with continuations joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    """Instance lines of one subcircuit of a netlist as word lists."""
     found, inside, words_list = False, False, []
-    for line in lines:
+    for line in netlist_lines(path):
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == cell.lower()
