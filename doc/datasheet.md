@@ -272,8 +272,10 @@ resistance extraction fails on the core's PNP array.
   R_NL segments a side read 9.8 ppm/C at tt against about 10 with six, because what is left is a
   symmetric bow of about 2 mV that the term at a 10 uA I3 cannot reach (design notes, section "The second curvature term and the quieter amplifier").
   At tt the box coefficient is 10.4 ppm/C.
-- While the start-up kick pulls VP low during power-up, IREF overshoots to 24.8 uA at 17.8 us
-  after the start of the ramp at tt, for about 1 us. Do not rely on IREF before VREF has settled.
+- While the start-up kick pulls VP low during power-up, IREF overshoots to 24.1 uA at 18.5 us
+  after the start of the ramp at tt, for about 1.4 us (whole bench, every block extracted, run by
+  `signoff sim signoff/mysbend.toml whole --corner tt`). Do not rely on IREF before VREF has
+  settled.
 - Every figure is untrimmed. The trim pins and their procedure are not part of this release.
 
 The rows and items that are still open are listed in `signoff/pending`, which `make check`

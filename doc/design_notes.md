@@ -268,6 +268,7 @@ and the converter's units are fingers of 15/6.
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. As VO rises
-  through the release level, IREF overshoots to 24.8 uA at 17.8 us for about 1 us in the whole
-  bench at tt (signoff run of signoff/mysbend.toml, core extracted), and it is below 10 uA again
-  by 20 us.
+  through the release level, IREF overshoots to 24.1 uA at 18.5 us and stays above 10.1 uA from
+  18.4 us to 19.8 us in the whole bench at tt, with every block extracted (`signoff sim
+  signoff/mysbend.toml whole --corner tt`). With the core alone extracted it read 24.8 uA at
+  17.8 us.

@@ -42,6 +42,13 @@ Rules met while drawing the blocks:
 - A PMOS ring and an NMOS ring 2.0 apart, tap edge to tap edge, pass. The n-well is then 1.67 from
   the p-tap and the two hvi boxes 1.34 apart.
 - via1 and via2 stacked on one spot, on a tap strip, a gate pad or a resistor head, pass.
+- Rings of one type may also share a side when each island is drawn with `side = 0.3` and placed
+  so that its ring's left edge lies on the previous ring's right edge less 0.5. The shared strips
+  are then drawn once, and the implants pass both decks. The converter's cascodes are such
+  islands.
+- For narrow rows (W = 1), met2 lines fit below the diffusion: `below` is 1.2 plus 0.8 for each
+  extra line, and the source and drain columns run down to them on met1. A 0.32 wide met1 gate
+  stub over an L = 0.5 gate, 0.195 from the end column, passes.
 - A dummy finger whose drain and source are the row's source net (the amplifier's loads, on
   sdp and sdn) is not shorted, so LVS keeps and compares it: the schematic lists it.
 
@@ -68,7 +75,16 @@ joined on met1 and tied to VSS, so LVS drops it.
 0.065 past the via array. The first terminal in the schematic is the top plate (capm and met4).
 A top plate leaves on met4 and drops through a via3 at least 2.0 from the bottom plate, 2.14 from
 capm. Without capm, the via3 array joins the two plates, so a capacitor cannot be removed by its
-capm layer alone.
+capm layer alone. Bottom plates stacked 1.5 apart, each tied by a met3 tab 2 high, pass, and
+unrelated met3 is kept at least 2.8 from capm (Magic's limit is 1.34).
+
+## Pads and the top cell
+
+Every block brings each port to a met3 pad 2 wide and 2 high (6 wide for VDD and VSS) on its edge
+that faces the routing channel, labelled with the port's name, with no met4 of the block within
+1.5 of it. The top cell lands a via3 array and a straight met4 wire on each pad, and joins the
+wires of a net on one met3 trunk in the channel (1.0 wide for signals, 4.0 for the supplies, 1.5
+apart). The top passes DRC, LVS and extraction flattened, with its blocks 8 um apart or more.
 
 ## Resistance extraction
 
