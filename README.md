@@ -63,9 +63,8 @@ its layout.
 ## Results
 
 Every figure below comes from the CI run of `signoff run` on signoff/mysbend.toml (tt, ss, ff) and
-signoff/mysbend_skew.toml (sf, fs), in a clean clone. In those runs the core is simulated from the
-extraction of its layout, and the amplifier, start-up and converter from their schematics with
-estimated wire loads. signoff labels such a mixed run "on the schematic". The corners are tt
+signoff/mysbend_skew.toml (sf, fs), in a clean clone. In those runs every block is simulated from
+the extraction of its layout, with capacitance only. The corners are tt
 (3.0 V, 27 C), ss (2.7 V, -40 C, res and cap high), ff (3.6 V, 125 C, res and cap low), sf (2.7 V,
 -40 C, res high) and fs (2.7 V, 125 C, res low). Rows with a temperature of their own run at that
 temperature at each corner.
@@ -98,16 +97,14 @@ The noise row is held at tt alone, and the model bench prints ss and ff beside i
 rows run at ss, -40 C and at fs, 125 C, where the release level is highest and the balance point
 lowest.
 
-The drawn core alone is judged by `signoff run signoff/mysbend_core.toml`, which passes DRC in
-KLayout's and Magic's rules, LVS (Magic and netgen) and extraction. Its core bench feeds E3 with
-1.200 V over a kit resistor of R_U's size, copied by ideal sources, and reads VREF where V(A)
-equals V(B) on the extracted core as 1.2077 V, 1.2064 V and 1.2093 V at tt, ss and ff (limit 1.185 V
-to 1.215 V). That figure sits about 11 mV above the whole circuit's, because the amplifier's
-systematic offset of about 0.64 mV reaches VREF with a gain near 17. Its planted fault, a Q2
-unit's emitter wired to A in the layout script, fails LVS. The whole circuit's planted faults (no
-Miller capacitor, the kick unconnected, one Q2 unit without its emitter, entered against VREF and
+The core's own configuration feeds E3 with 1.200 V over a kit resistor of R_U's size, copied by
+ideal sources, and reads VREF where V(A) equals V(B). That figure (in the table of the section
+Layout) sits about 11 mV above the whole circuit's, because the amplifier's systematic offset of
+about 0.64 mV reaches VREF with a gain near 17. The whole circuit's planted faults are all caught
+with every block extracted: no Miller capacitor and the kick unconnected, each in the block's
+schematic and layout script alike, one Q2 unit without its emitter, entered against VREF and
 against the model's own VREF, and the R_NL pair opened at E3, entered against the project's row
-tc_corrected) are all caught with the extracted core.
+tc_corrected.
 
 The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.3 mV on the
 rising edge and 1.5 mV on the falling edge, VP by 14 mV, and IREF settles within 1% in 0.43 us and
