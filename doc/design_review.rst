@@ -107,11 +107,12 @@ the table of results in the README.
      - Rows required on the extracted core are measured on the schematic, so a layout error of a
        few tenths of a mV at the amplifier input would go unseen.
      - Serious
-     - The core is drawn, with a configuration of kind analog of its own, and every row of
-       ``signoff/mysbend.toml`` and ``signoff/mysbend_skew.toml`` runs with the extracted core in
-       the whole circuit.
-     - DRC, LVS and row core_vref_27c of ``signoff/mysbend_core.toml``, and the layout key of
-       mysbend_core in both whole-circuit configurations.
+     - Every block is drawn, each with a configuration of kind analog of its own, and every row
+       of ``signoff/mysbend.toml`` and ``signoff/mysbend_skew.toml`` runs with every block
+       extracted in the whole circuit.
+     - DRC, LVS and the rows of the five drawn configurations (core, amplifier, start-up,
+       converter and the top), and the layout keys of the four blocks in both whole-circuit
+       configurations.
    * - R3
      - The range ratio is checked only with identical mirror units, so mismatch can break the 3%
        limit unseen.

@@ -71,27 +71,27 @@ temperature at each corner.
 
 | Row | Limit | tt | ss | ff | sf | fs | Bench |
 |---|---|---|---|---|---|---|---|
-| VREF at 27 C | 1.185 V to 1.215 V | 1.1967 V | 1.1958 V | 1.1978 V | 1.2040 V | 1.1943 V | vref |
-| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 6.9 mV | | | | | vref |
-| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 10.4 | 12.7 | 10.6 | 26.4 | 19.5 | tc |
+| VREF at 27 C | 1.185 V to 1.215 V | 1.1967 V | 1.1958 V | 1.1979 V | 1.2040 V | 1.1944 V | vref |
+| VREF mismatch sigma, 50 samples, 27 C | at most 9 mV | 6.8 mV | | | | | vref |
+| Temperature coefficient, box, -40 C to 125 C | at most 45 ppm/C | 10.4 | 12.6 | 10.6 | 26.4 | 19.4 | tc |
 | Temperature coefficient at typical (stretch) | at most 12 ppm/C | 10.4 | | | | | tc |
-| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 73.3 dB | 69.9 dB | 81.4 dB | 69.5 dB | 79.2 dB | psrr |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 60.8 dB | | | | | psrr |
-| Range ratio at -40 C, 27 C and 125 C | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9999 | 3.9998 | 3.9998 | ratio |
-| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.44% | | | | | ratio |
+| DC PSRR, 2.7 V to 3.6 V | at least 50 dB | 73.3 dB | 69.9 dB | 81.4 dB | 69.6 dB | 79.2 dB | psrr |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 55.6 dB | | | | | psrr |
+| Range ratio at -40 C, 27 C and 125 C | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9998 | 3.9998 | 3.9998 | ratio |
+| Range ratio mismatch sigma/mean, 50 samples | at most 0.8% | 0.40% | | | | | ratio |
 | IREF error at typical | at most 3% | 0.25% | | | | | whole |
 | IREF error at every corner | at most 25% | 0.25% | 9.1% | 9.0% | 9.3% | 10.1% | whole |
-| Supply current without IREF, both ranges | at most 80 uA | 58.8 uA | | | | | whole |
-| Start-up time into 1% | at most 60 us | 34.8 us | 38.3 us | 30.8 us | 39.0 us | 38.5 us | startup |
-| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 22.9 us | | | startup_offset |
-| Bandgap loop phase margin | at least 45 deg | 85.3 deg | 86.9 deg | 82.8 deg | 87.1 deg | 82.4 deg | loop |
-| Converter loop phase margin | at least 45 deg | 73.7 deg | 70.5 deg | 77.1 deg | 70.1 deg | 77.4 deg | loop |
+| Supply current without IREF, both ranges | at most 80 uA | 58.7 uA | | | | | whole |
+| Start-up time into 1% | at most 60 us | 36.4 us | 39.9 us | 32.1 us | 40.4 us | 39.5 us | startup |
+| Start-up with a 4-sigma amplifier offset, -40 C | at most 60 us | | | 23.5 us | | | startup_offset |
+| Bandgap loop phase margin | at least 45 deg | 85.5 deg | 87.0 deg | 82.9 deg | 87.3 deg | 82.5 deg | loop |
+| Converter loop phase margin | at least 45 deg | 71.3 deg | 67.6 deg | 75.2 deg | 67.2 deg | 75.5 deg | loop |
 | Model against the transistors, worst of 34 temperatures | at most 2 mV | 0.20 mV | 0.17 mV | 0.24 mV | | | model |
-| VREF of the model at 27 C (the project's own row) | 1.185 V to 1.215 V | 1.1966 V | 1.1957 V | 1.1977 V | | | model |
-| Box coefficient with the R_NL term (the project's own row) | at most 14 ppm/C | 10.4 | 12.7 | 10.6 | | | tc |
-| VREF noise, 10 Hz to 100 kHz (the project's own row) | at most 180 uV rms | 152 uV | 137 uV | 173 uV | | | model |
+| VREF of the model at 27 C (the project's own row) | 1.185 V to 1.215 V | 1.1966 V | 1.1957 V | 1.1978 V | | | model |
+| Box coefficient with the R_NL term (the project's own row) | at most 14 ppm/C | 10.4 | 12.6 | 10.6 | | | tc |
+| VREF noise, 10 Hz to 100 kHz (the project's own row) | at most 180 uV rms | 151 uV | 136 uV | 172 uV | | | model |
 | Core balance above the release level, kick held (the project's own rows) | at least 0.05 V | | 0.280 V | | | 0.465 V | kick_hold |
-| VO back within 1% after VP is held at its kicked level (the project's own rows) | at most 60 us | 14.4 us | 14.3 us | 14.8 us | 14.8 us | 16.9 us | vo_recovery |
+| VO back within 1% after VP is held at its kicked level (the project's own rows) | at most 60 us | 12.0 us | 14.9 us | 15.7 us | 15.3 us | 11.2 us | vo_recovery |
 
 The noise row is held at tt alone, and the model bench prints ss and ff beside it. The kick-hold
 rows run at ss, -40 C and at fs, 125 C, where the release level is highest and the balance point
@@ -107,17 +107,17 @@ against the model's own VREF, and the R_NL pair opened at E3, entered against th
 tc_corrected.
 
 The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.3 mV on the
-rising edge and 1.5 mV on the falling edge, VP by 14 mV, and IREF settles within 1% in 0.43 us and
-0.56 us. The charge that IREF delivers beyond an ideal step is +1.10 pC on the rising edge and
--0.18 pC on the falling edge. The IREF error at the other corners is almost all the poly sheet
+rising edge and 1.7 mV on the falling edge, VP by 12 mV and 14 mV, and IREF settles within 1% in
+0.44 us and 0.61 us. The charge that IREF delivers beyond an ideal step is +0.94 pC on the rising
+edge and -0.18 pC on the falling edge. The IREF error at the other corners is almost all the poly sheet
 spread and the temperature coefficient of R_U.
 
 The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
 2.7 V and 125 C, ss at 125 C, ff at -40 C, tt at 2.7 V and 3.6 V) are run outside CI by
 `make crossings`, and their figures are in `doc/crossings.md`. That run covers the rows of the
 specification and the model's agreement, which the crossings now measure too, and every one is
-met there: the box coefficient reaches 15.7 ppm/C at ss with res low, the IREF error 21.3% there
-(limit 25%), and the start-up 47.8 us at ss, 125 C. The project's own rows (tc_corrected,
+met there with every block extracted: the box coefficient reaches 15.7 ppm/C at ss with res low,
+the IREF error 21.3% there (limit 25%), and the start-up 49.0 us at ss, 125 C. The project's own rows (tc_corrected,
 vref_noise, kick_hold, vo_recovery, startup_offset) are not run at the crossings.
 
 Open items, rows that are not met and parts that are not built yet are listed in
@@ -142,8 +142,8 @@ The top cell places the core below a routing channel and the amplifier, converte
 above it. Every block brings its ports to met3 pads on the edge that faces the channel. Each net
 between the blocks runs on one met3 trunk in the channel, and each pad drops onto its trunk through
 a straight met4 wire. The five ports of the IP are the trunks' ends at the left edge, so the LEF
-abstract `build/layout/mysbend.lef` has these pins, all on met3, and covers every other metal
-from li1 to met4 as obstruction:
+abstract `build/layout/mysbend.lef`, as `make gds` writes it, has these pins, all on met3, and
+covers every other metal from li1 to met4 as obstruction:
 
 | Pin | Use | Rectangle (um, x1 y1 x2 y2) |
 |---|---|---|
@@ -163,13 +163,16 @@ plain deck and a planted slip in its layout script that must fail LVS:
 
 | Configuration | Row | Limit | tt | ss | ff | Planted slip |
 |---|---|---|---|---|---|---|
-| mysbend_core | VREF where V(A) = V(B), 27 C (core_vref_27c) | 1.185 V to 1.215 V | CORE_TT | CORE_SS | CORE_FF | a Q2 unit's emitter wired to A |
-| mysbend_amplifier | first stage's DC gain with a kit PMOS pair (the project's own) | at least 250 | AMP_TT | AMP_SS | AMP_FF | two load fingers' drain on DN |
-| mysbend_startup | release level's margin below VO's 1.185 V and above VEB (the project's own) | at least 0.05 V | REL_TT | REL_SS | REL_FF | the chain's rows left apart at pu6 |
-| mysbend_converter | range ratio with VREF forced at 1.200 V, -40 C, 27 C and 125 C (converter_ratio) | 3.88 to 4.12 | CONV_TT | CONV_SS | CONV_FF | unit 1's cascode on unit 2's source |
-| mysbend_top | VREF at 27 C of the whole IP, flattened and extracted (top_vref_27c) | 1.185 V to 1.215 V | TOP_TT | TOP_SS | TOP_FF | the amplifier's TAIL and DN wires swapped |
+| mysbend_core | VREF where V(A) = V(B), 27 C (core_vref_27c) | 1.185 V to 1.215 V | 1.2077 V | 1.2064 V | 1.2093 V | a Q2 unit's emitter wired to A |
+| mysbend_amplifier | first stage's DC gain with a kit PMOS pair (the project's own) | at least 250 | 348 | 349 | 316 | two load fingers' drain on DN |
+| mysbend_startup | release level's margin below VO's 1.185 V and above VEB (the project's own) | at least 0.05 V | 0.230 V | 0.166 V | 0.304 V | the chain's rows left apart at pu6 |
+| mysbend_converter | range ratio with VREF forced at 1.200 V, -40 C, 27 C and 125 C (converter_ratio) | 3.88 to 4.12 | 3.9998 | 3.9998 | 3.9998 | unit 1's cascode on unit 2's source |
+| mysbend_top | VREF at 27 C of the whole IP, flattened and extracted (top_vref_27c) | 1.185 V to 1.215 V | 1.1967 V | 1.1958 V | 1.1979 V | the amplifier's TAIL and DN wires swapped |
 
-The amplifier's gain needs at least 250 so that M6's current, which falls by about half from
+The figures come from the same CI run. The top's VREF equals the whole configuration's to the
+last digit, because the extraction adds capacitance only, which moves no DC figure; its run shows
+that the flattened IP, wired as drawn, starts and settles. The amplifier's gain needs at least 250
+so that M6's current, which falls by about half from
 -40 C to 125 C, moves the offset by less than about 0.1 mV. The start-up's margin is the smaller
 of the release level's distance below VO's lowest operating value (VO equals VREF at DC) and its
 distance above VEB of a kit PNP unit at Q1's current. The top configuration is the one place where
@@ -215,7 +218,7 @@ the converter's fully-on switches by their nets. The equations and fits have kno
 tests in `tests/test_model.py`, among them the curvature that R_NL cancels in an ideal core. The planted fault
 `tests/faults/q2_emitter_open.patch` leaves one Q2 unit without its emitter in both the core's
 schematic and its layout script. It is entered twice in signoff/mysbend.toml, and it takes VREF at
-27 C and the model's own VREF both to about 1.162 V at tt. The fault
+27 C and the model's own VREF both to 1.162 V to 1.164 V at tt, ss and ff. The fault
 `tests/faults/r_nl_open.patch` opens the R_NL pair at E3 in the schematic and the layout script,
 and takes the box coefficient to 193 to 201 ppm/C at tt, ss and ff.
 

@@ -81,33 +81,38 @@ res low). Min and max are taken over the five corners, and typ is the tt corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench |
 |---|---|---|---|---|---|---|
-| VREF | 27 C, no mismatch | 1.1943 | 1.1967 | 1.2040 | V | vref |
-| VREF mismatch sigma | tt, 27 C, 50 samples | | 6.95 | | mV | vref |
+| VREF | 27 C, no mismatch | 1.1944 | 1.1967 | 1.2040 | V | vref |
+| VREF mismatch sigma | tt, 27 C, 50 samples | | 6.78 | | mV | vref |
 | VREF temperature coefficient | box, -40 C to 125 C | 10.4 | 10.4 | 26.4 | ppm/C | tc |
-| DC PSRR | VDD 2.7 V to 3.6 V | 69.5 | 73.3 | 81.4 | dB | psrr |
-| PSRR at 1 MHz | tt, 10 pF on VREF | | 60.8 | | dB | psrr |
-| IREF, RANGE low | corner temperature | 9.07 | 9.98 | 11.01 | uA | whole |
+| DC PSRR | VDD 2.7 V to 3.6 V | 69.6 | 73.3 | 81.4 | dB | psrr |
+| PSRR at 1 MHz | tt, 10 pF on VREF | | 55.6 | | dB | psrr |
+| IREF, RANGE low | corner temperature | 9.08 | 9.98 | 11.01 | uA | whole |
 | IREF, RANGE high | corner temperature | 36.3 | 39.9 | 44.0 | uA | whole |
 | IREF error from 10 uA and 40 uA | corner temperature | 0.25 | 0.25 | 10.1 | % | whole |
 | Range ratio, high over low | -40 C, 27 C and 125 C | 3.9998 | 3.9998 | 3.9999 | | ratio |
-| Range ratio mismatch, sigma over mean | tt, 27 C, 50 samples | | 0.44 | | % | ratio |
-| Supply current, less IREF | tt, both ranges | | 58.8 | | uA | whole |
-| Start-up time into 1% | 10 us supply ramp | 30.8 | 34.8 | 39.0 | us | startup |
-| Start-up time with a 4-sigma amplifier offset | ff, -40 C, offset of 1.6 mV of either sign | 21.9 | | 22.9 | us | startup_offset |
-| Bandgap loop phase margin | 1 pF and 10 pF on VREF | 82.4 | 85.3 | 87.9 | deg | loop |
-| Converter loop phase margin | both ranges | 70.1 | 73.7 | 78.4 | deg | loop |
-| VREF output noise, 10 Hz to 100 kHz | tt, ss and ff at their temperature | 137 | 152 | 173 | uV rms | model (.noise) |
+| Range ratio mismatch, sigma over mean | tt, 27 C, 50 samples | | 0.40 | | % | ratio |
+| Supply current, less IREF | tt, both ranges | | 58.7 | | uA | whole |
+| Start-up time into 1% | 10 us supply ramp | 32.1 | 36.4 | 40.4 | us | startup |
+| Start-up time with a 4-sigma amplifier offset | ff, -40 C, offset of 1.6 mV of either sign | 21.5 | | 23.5 | us | startup_offset |
+| Bandgap loop phase margin | 1 pF and 10 pF on VREF | 82.5 | 85.5 | 88.0 | deg | loop |
+| Converter loop phase margin | both ranges | 67.2 | 71.3 | 76.6 | deg | loop |
+| VREF output noise, 10 Hz to 100 kHz | tt, ss and ff at their temperature | 136 | 151 | 172 | uV rms | model (.noise) |
 | VREF noise density at 1 kHz | tt, ss and ff at their temperature | 1.19 | 1.19 | 1.20 | uV/rtHz | model (.noise) |
-| VO recovery after VP is held at its kicked level for 50 us | into 1% | 14.3 | 14.4 | 16.9 | us | vo_recovery |
+| VO recovery after VP is held at its kicked level for 50 us | into 1% | 11.2 | 12.0 | 15.7 | us | vo_recovery |
 | Model against the transistors | worst of 34 temperatures, tt, ss and ff | 0.17 | 0.20 | 0.24 | mV | model |
 
 The whole bench takes IREF at each corner's own temperature, so its spread contains the
 temperature coefficient of R_U as well as its sheet spread. Rows with a typ value only are run at
 tt alone. The limits that each row is held to are in signoff/mysbend.limits.toml and
-signoff/mysbend_skew.limits.toml. The drawn core alone, with VO swept by a source, E3 fed with 1.200 V over a kit resistor of R_U's
-size and VREF read where V(A) equals V(B), gives 1.2077 V, 1.2064 V and 1.2093 V at tt, ss and ff
-in `signoff run signoff/mysbend_core.toml` of the same CI run. That is about 11 mV above the whole
-circuit's VREF, the amplifier's systematic offset times the gain of about 17.
+signoff/mysbend_skew.limits.toml. Each drawn block is also judged alone in the same CI run. The
+core, with VO swept by a source, E3 fed with 1.200 V over a kit resistor of R_U's size and VREF
+read where V(A) equals V(B), gives 1.2077 V, 1.2064 V and 1.2093 V at tt, ss and ff, about 11 mV
+above the whole circuit's VREF (the amplifier's systematic offset times the gain of about 17).
+The amplifier's first stage has a DC gain of 348, 349 and 316 with a kit PMOS pair, the start-up
+lets go 0.230 V, 0.166 V and 0.304 V inside its window between VEB and VO's lowest operating
+value, and the converter alone, with VREF forced at 1.200 V, gives a range ratio of 3.9998 at
+every corner and temperature. The whole drawn IP, flattened with its wires between the blocks,
+gives a VREF of 1.1967 V, 1.1958 V and 1.1979 V.
 
 ## Typical curves
 
@@ -144,18 +149,18 @@ Output noise density of VREF from ngspice's `.noise` at tt.
 ## RANGE edges
 
 A RANGE edge switches the cascode gates of three of the four output units, so IREF steps between
-10 uA and 40 uA while VP moves by 9 mV to 19 mV and VREF by a few mV at most. The table gives the charge that IREF delivers
+10 uA and 40 uA while VP moves by 8 mV to 19 mV and VREF by a few mV at most. The table gives the charge that IREF delivers
 beyond an ideal step to its final value (positive where IREF overshoots) and the time until IREF
 stays within 1% of its final value. It comes from the whole bench of the CI run, in which RANGE
 is driven through 1 kohm with 5 ns edges.
 
 | Corner | Rising edge charge (pC) | Rising edge settling (us) | Falling edge charge (pC) | Falling edge settling (us) | VREF disturbance, rise and fall (mV) |
 |---|---|---|---|---|---|
-| tt | 1.10 | 0.43 | -0.18 | 0.56 | 1.3 and 1.5 |
-| ss | 0.49 | 0.33 | -0.07 | 0.43 | 0.7 and 1.0 |
-| ff | 2.00 | 0.58 | -0.41 | 0.77 | 2.1 and 3.0 |
-| sf | 0.46 | 0.33 | -0.06 | 0.43 | 0.7 and 1.0 |
-| fs | 2.01 | 0.61 | -0.42 | 0.78 | 2.0 and 3.1 |
+| tt | 0.94 | 0.44 | -0.18 | 0.61 | 1.3 and 1.7 |
+| ss | 0.02 | 0.60 | -0.05 | 0.50 | 0.7 and 1.1 |
+| ff | 1.96 | 0.64 | -0.41 | 0.84 | 2.1 and 3.3 |
+| sf | -0.05 | 0.29 | -0.05 | 0.50 | 0.7 and 1.1 |
+| fs | 1.98 | 0.62 | -0.41 | 0.86 | 2.2 and 3.4 |
 
 On the rising edge the three units that turn on take their cascode gates' charge from VP, so IREF
 overshoots for a few hundred ns. On the falling edge IREF comes in slightly late. A current DAC
@@ -172,9 +177,9 @@ IP holds no clock, so this analysis covers its noise in full. Before it reports 
 bench checks that the core's poly resistors make thermal noise (166 resistor parts of the
 extracted core do).
 
-At tt, VREF carries 152 uV rms in the band (137 uV at ss and 173 uV at ff) and 1.19 uV/rtHz at
-1 kHz. Grouped by device at tt, the PNPs give 95 uV rms, the PMOS input pair 86 uV rms, the
-first stage's NMOS load 69 uV rms, the core resistors 41 uV rms and the amplifier's second stage
+At tt, VREF carries 151 uV rms in the band (136 uV at ss and 172 uV at ff) and 1.19 uV/rtHz at
+1 kHz. Grouped by device at tt, the PNPs give 94 uV rms, the PMOS input pair 86 uV rms, the
+first stage's NMOS load 69 uV rms, the core resistors 40 uV rms and the amplifier's second stage
 6 uV rms. The R_NL pair makes the gain from the amplifier's input to VO about 17, which is why the
 first-stage load is degenerated (gm R of 3.4) and its tail runs at half a unit. Below 1 kHz the
 flicker noise of the input stage and of the PNPs rises to 10 uV/rtHz at 10 Hz. The R_F and C_F
@@ -182,8 +187,9 @@ filter with the load capacitance rolls the density off above 30 kHz. If your ADC
 an RC filter of your own at its reference input, since VREF drives only gates.
 
 The kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise, which ngspice prints as
-nan: the converter's range inverter xrange_high_n at every corner, and the I3 switch xi3_switch
-at the crossing of fast process, 3.6 V and -40 C. The range inverter drives only the cascode
+nan: the converter's range inverter at every corner, and the I3 switch at the crossing of fast
+process, 3.6 V and -40 C. The bench finds both by their nets, because the extracted converter's
+devices are renumbered. The range inverter drives only the cascode
 switches of the output units, and the I3 switch sits in series with the cascoded I3 source, whose
 output resistance keeps its noise voltage out of I3. The bench leaves both out of the sum and
 names them in its log. It fails on a nan from any other device.
@@ -203,13 +209,13 @@ VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0) (eta of 5.46, 5.54 and 5.49 at t
 each at its own current density (14.5, 14.1 and 14.5 at 27 C), the temperature coefficients of
 every core resistor (tc1 near 487 ppm/C), I3 from the converter with its VREF held at 1.2 V
 (10.00 uA at 27 C, 10.29 uA at -40 C and 9.44 uA at 125 C) and the amplifier's input offset Vos
-with its inputs held, 646 uV at 27 C and 727 uV at 125 C at tt. A positive Vos, V(A) above V(B),
+with its inputs held, 644 uV at 27 C and 724 uV at 125 C at tt. A positive Vos, V(A) above V(B),
 lowers VO by about 17 times Vos, so the systematic offset sets VREF about 11 mV below the core's
 own figure, and R_A and R7 are sized for it.
 
 The model meets the whole circuit within 0.20 mV at tt, 0.17 mV at ss and 0.24 mV at ff at every
 temperature of the tc bench, against the limit of 2 mV (bench model of the CI run). Its own VREF
-at 27 C is 1.1966 V, 1.1957 V and 1.1977 V, held by a row of the project's own at 1.185 V to
+at 27 C is 1.1966 V, 1.1957 V and 1.1978 V, held by a row of the project's own at 1.185 V to
 1.215 V. Run `make model CORNER=tt` to fit it at one corner and print its error at each
 temperature.
 
@@ -218,10 +224,10 @@ parameters: the threshold spread of the input pair and of the first-stage load w
 degeneration (with the load's share taken from the gains that the offset bench measures), the
 saturation current and beta of each PNP unit, the body and head of each resistor segment, and the
 I3 copy against the converter's input unit. Its sigma is 6.44 mV at tt. At tt, the
-transistor-level circuit gives 6.95 mV in the CI run's 50 samples and 6.84 mV in the 300
+transistor-level circuit gives 6.78 mV in the CI run's 50 samples and 6.69 mV in the 300
 samples of `make sweeps`. The amplifier's offset reaches VREF with the gain of about 17. The
 planted fault that leaves one Q2 unit without its emitter drops both the transistors' VREF and
-the model's own VREF to 1.162 V at tt.
+the model's own VREF to 1.162 V to 1.164 V at tt, ss and ff.
 
 ## Layout
 
@@ -254,6 +260,13 @@ I3's copy are eight 15/6 um fingers each in one array whose upper half repeats t
 turned through 180 degrees, so every unit has the same centroid. R_U is a row of unit segments
 with a dummy at each end.
 
+A reading of the drawn layouts found nothing that fails a row, and these points for you to know:
+- The amplifier's two degeneration chains of nine segments cannot share a centroid in one row,
+  so their centroids lie 0.21 um apart.
+- The converter's units and the amplifier's PMOS are 15 um fingers, in another model bin than
+  one wide device, with about 0.2% less current per width for every unit alike.
+- The routing channel and the white space round the start-up take about 39% of the area.
+
 Each block and the top pass DRC in KLayout's and Magic's rules, LVS in netgen and extraction in
 Magic, each in a configuration of its own. Every figure of this datasheet is taken with every
 block simulated from the extraction of its layout, with capacitance only, because Magic's
@@ -265,7 +278,7 @@ resistance extraction fails on the core's PNP array.
   0.44 to 1.84 times its typical value over the kit's process sections, and the term follows
   beta, so a larger term would take VREF at 27 C out of the 1.185 V to 1.215 V window at the
   weak-beta section (sf). The curvature that it leaves is taken by the R_NL term, which holds no
-  beta. At sf and fs the base-current term still sets the coefficient, 26.4 and 19.5 ppm/C.
+  beta. At sf and fs the base-current term still sets the coefficient, 26.4 and 19.4 ppm/C.
 - The R_NL term is sized to about half of full correction, because the R_NL pair raises the
   gain from the amplifier's offset and noise to VREF, to about 17 here and about 22 at full
   correction. More correction buys little: in a scratch run with an earlier amplifier, five
