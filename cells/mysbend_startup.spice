@@ -19,7 +19,7 @@ xdet kick VO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 
 
 * Kick on VP, 4 to 9 uA, pulls 10 pF of VP decoupling down within a few us
 xkvp VP kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.36 as=0.36 pd=2.4 ps=2.4
-* Kick on G2, about 70 uA, outruns the first stage, whose half-unit tail runs near 45 uA at a kicked VP
+* Kick on G2, 21 to 29 uA with G2 at 0.7 V over tt, ss and ff (release bench), pulls G2 down against the first stage
 xkg2 G2 kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * RUN, high once the kick has let go

@@ -155,7 +155,7 @@ above B through R_NL. The first stage, its half-unit tail biased from the kicked
 then held G2 high against the 3 to 6 uA kick on G2, so M6 held VO near 0.35 V. The tc sweep at tt
 found that state at 10 C and 50 C, and 3 of 50 mismatch samples of the ratio bench found it at
 27 C. Fix: a series NMOS in I3's path, driven by RUN, the start-up's inverted kick node, and a kick
-on G2 of 4/20 (about 70 uA).
+on G2 of 4/20 (21 to 29 uA with G2 at 0.7 V over tt, ss and ff in the start-up's release bench).
 
 **The DC sweeps stopped at points that were not solutions.** With the first cuts of the new
 amplifier, Newton and its homotopies failed at most of the 34 points of the tc sweep at fs, and
