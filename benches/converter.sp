@@ -8,13 +8,15 @@ vsupply VDD 0 {vdd}
 vref VREF 0 1.2
 vrun RUN_IN 0 {vdd}
 rrun RUN_IN RUN 1k
+vready READY_IN 0 {vdd}
+rready READY_IN READY 1k
 vrange_low RANGE_LOW_IN 0 0
 rrange_low RANGE_LOW_IN RANGE_LOW 1k
 vrange_high RANGE_HIGH_IN 0 {vdd}
 rrange_high RANGE_HIGH_IN RANGE_HIGH 1k
 
 * Converter with RANGE low, I3 into two PNP units as in the core's Q3
-xlow VDD 0 VREF RANGE_LOW IREF_LOW VP_LOW VP_LOW E3_LOW RUN mysbend_converter
+xlow VDD 0 VREF RANGE_LOW IREF_LOW VP_LOW VP_LOW E3_LOW RUN READY mysbend_converter
 xq3_low_1 0 0 E3_LOW sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_low_2 0 0 E3_LOW sky130_fd_pr__pnp_05v5_W3p40L3p40
 viref_low IREF_LOW DAC_LOW 0
@@ -22,7 +24,7 @@ xdac_low DAC_LOW DAC_LOW 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 p
 cdac_low DAC_LOW 0 1p
 
 * Converter with RANGE high
-xhigh VDD 0 VREF RANGE_HIGH IREF_HIGH VP_HIGH VP_HIGH E3_HIGH RUN mysbend_converter
+xhigh VDD 0 VREF RANGE_HIGH IREF_HIGH VP_HIGH VP_HIGH E3_HIGH RUN READY mysbend_converter
 xq3_high_1 0 0 E3_HIGH sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_high_2 0 0 E3_HIGH sky130_fd_pr__pnp_05v5_W3p40L3p40
 viref_high IREF_HIGH DAC_HIGH 0

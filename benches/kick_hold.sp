@@ -6,12 +6,12 @@ Mysbend core balance with the start-up kick held
 
 * The IP from its blocks, with the start-up's kick current on VP and I3 sensed at the block ports
 * The blocks may be extracted devices, whose currents cannot be read by name.
-.subckt mysbend_sensed VDD VSS RANGE VREF IREF
+.subckt mysbend_sensed VDD VSS EN RANGE VREF IREF
 xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
 xamplifier VDD VSS VP TAIL G2 DN G2 VO mysbend_amplifier
-xstartup VDD VSS VO VP_KICK G2 RUN mysbend_startup
+xstartup VDD VSS EN VO VP_KICK G2 RUN READY mysbend_startup
 vkick_sense VP VP_KICK 0
-xconverter VDD VSS VREF RANGE IREF VP VP E3_COPY RUN mysbend_converter
+xconverter VDD VSS VREF RANGE IREF VP VP E3_COPY RUN READY mysbend_converter
 vi3_sense E3_COPY E3 0
 .ends mysbend_sensed
 
@@ -22,13 +22,15 @@ vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
 
 * Copy with the kick held on and VO forced
-xheld VDD 0 RANGE VREF_HELD IREF_HELD mysbend_sensed
+xheld VDD 0 EN_HELD RANGE VREF_HELD IREF_HELD mysbend_sensed
+ren_held VDD EN_HELD 1k
 xload_held VLOAD 0 VREF_HELD IREF_HELD bench_loads cload=10p
 vkick xheld.xstartup.kick 0 {vdd}
 vvo xheld.vo 0 1.0
 
 * Copy with the kick free and the same VO, to find where the detector lets go
-xfree VDD 0 RANGE VREF_FREE IREF_FREE mysbend_sensed
+xfree VDD 0 EN_FREE RANGE VREF_FREE IREF_FREE mysbend_sensed
+ren_free VDD EN_FREE 1k
 xload_free VLOAD 0 VREF_FREE IREF_FREE bench_loads cload=10p
 evo xfree.vo 0 xheld.vo 0 1
 

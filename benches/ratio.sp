@@ -12,7 +12,8 @@ vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
 vrange_high range_high 0 {vdd - range_drop}
 rrange_high range_high 0 1meg
-xdut VDD 0 RANGE VREF IREF_OUT mysbend
+xdut VDD 0 EN RANGE VREF IREF_OUT mysbend
+ren VDD EN 1k
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 

@@ -14,7 +14,10 @@ vvp_sense vp_hold VP 0
 * G2 at its operating level
 vg2 G2 0 0.7
 
-xstartup VDD 0 VO VP G2 RUN mysbend_startup
+* EN asserted, driven through 1 kohm
+ren VDD EN 1k
+
+xstartup VDD 0 EN VO VP G2 RUN READY mysbend_startup
 
 * Core's VEB, one unit at Q1's PTAT branch current
 xq1 0 0 emitter sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -12,14 +12,16 @@ vsupply VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 vload VLOAD 0 {vdd}
 vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
-xdut VDD 0 RANGE VREF IREF_OUT mysbend
+xdut VDD 0 EN RANGE VREF IREF_OUT mysbend
+ren VDD EN 1k
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 
 * Copy on a steady supply for the operating point at full supply, because the operating point
 * is found by a pseudo-transient that sees the ramp's value at time zero
 vsteady VDD_STEADY 0 {vdd}
-xsteady VDD_STEADY 0 RANGE VREF_STEADY IREF_STEADY_OUT mysbend
+xsteady VDD_STEADY 0 EN_STEADY RANGE VREF_STEADY IREF_STEADY_OUT mysbend
+ren_steady VDD_STEADY EN_STEADY 1k
 viref_steady IREF_STEADY_OUT IREF_STEADY 0
 xload_steady VLOAD 0 VREF_STEADY IREF_STEADY bench_loads cload=10p
 

@@ -11,13 +11,13 @@ Mysbend start-up with an amplifier offset
 * The IP from its blocks, with a share of the first stage's tail current drawn from DP
 * A mismatch of the first-stage load unbalances the stage by a share of its current in the same
 * way, from power-up on, and the blocks may be extracted devices that cannot be altered by name.
-.subckt mysbend_offset VDD VSS RANGE VREF IREF SHARE
+.subckt mysbend_offset VDD VSS EN RANGE VREF IREF SHARE
 xcore VO VREF TAIL G2 DN E3 VSS mysbend_core
 xamplifier VDD VSS VP TAIL_DRIVE G2 DN G2 VO mysbend_amplifier
 vtail TAIL_DRIVE TAIL 0
 bmismatch G2 VSS i = i(vtail) * v(SHARE)
-xstartup VDD VSS VO VP G2 RUN mysbend_startup
-xconverter VDD VSS VREF RANGE IREF VP VP E3 RUN mysbend_converter
+xstartup VDD VSS EN VO VP G2 RUN READY mysbend_startup
+xconverter VDD VSS VREF RANGE IREF VP VP E3 RUN READY mysbend_converter
 .ends mysbend_offset
 
 * Supply ramp over 10 us and loads
@@ -26,14 +26,16 @@ vload VLOAD 0 {vdd}
 vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
 vshare SHARE 0 0
-xdut VDD 0 RANGE VREF IREF_OUT SHARE mysbend_offset
+xdut VDD 0 EN RANGE VREF IREF_OUT SHARE mysbend_offset
+ren VDD EN 1k
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 
 * Copy on a steady supply for the operating point at full supply, because the operating point
 * is found by a pseudo-transient that sees the ramp's value at time zero
 vsteady VDD_STEADY 0 {vdd}
-xsteady VDD_STEADY 0 RANGE VREF_STEADY IREF_STEADY_OUT SHARE mysbend_offset
+xsteady VDD_STEADY 0 EN_STEADY RANGE VREF_STEADY IREF_STEADY_OUT SHARE mysbend_offset
+ren_steady VDD_STEADY EN_STEADY 1k
 viref_steady IREF_STEADY_OUT IREF_STEADY 0
 xload_steady VLOAD 0 VREF_STEADY IREF_STEADY bench_loads cload=10p
 

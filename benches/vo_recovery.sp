@@ -14,7 +14,8 @@ vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
 
 * Circuit under test, its VP held for 50 us, then let go
-xdut VDD 0 RANGE VREF IREF_OUT mysbend
+xdut VDD 0 EN RANGE VREF IREF_OUT mysbend
+ren VDD EN 1k
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 vhold_control hold_control 0 pwl(0 1 50u 1 50.1u 0)
@@ -22,13 +23,15 @@ shold xdut.vp hold hold_control 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * Copy with its kick held on, whose VP sets the kicked level at this corner
-xkicked VDD 0 RANGE VREF_KICKED IREF_KICKED mysbend
+xkicked VDD 0 EN_KICKED RANGE VREF_KICKED IREF_KICKED mysbend
+ren_kicked VDD EN_KICKED 1k
 xload_kicked VLOAD 0 VREF_KICKED IREF_KICKED bench_loads cload=10p
 vkick xkicked.xstartup.kick 0 {vdd}
 ehold hold 0 xkicked.vp 0 1
 
 * Free copy for the operating point
-xsteady VDD 0 RANGE VREF_STEADY IREF_STEADY mysbend
+xsteady VDD 0 EN_STEADY RANGE VREF_STEADY IREF_STEADY mysbend
+ren_steady VDD EN_STEADY 1k
 xload_steady VLOAD 0 VREF_STEADY IREF_STEADY bench_loads cload=10p
 
 .control

@@ -12,7 +12,8 @@ vsupply VDD 0 pwl(0 0 10u {vdd})
 vload VLOAD 0 {vdd}
 vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
-xdut VDD 0 RANGE VREF IREF_OUT mysbend
+xdut VDD 0 EN RANGE VREF IREF_OUT mysbend
+ren VDD EN 1k
 viref IREF_OUT IREF 0
 xload VLOAD 0 VREF IREF bench_loads cload=10p
 

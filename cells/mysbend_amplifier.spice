@@ -3,7 +3,11 @@
 .subckt mysbend_amplifier VDD VSS VP TAIL DP DN G2 VO
 
 * First-stage tail
-xtail TAIL VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ 0.5 unit, the pair's thermal noise falls with its current
+* The tail and the output-stage load are self-cascoded from VP, so that their currents stay put as
+* VDD moves. Uncascoded, they rose by 2.3% and 2.1% from 2.7 V to 3.6 V while M6 rose by 4.6%, and
+* the first stage's balance moved by 4.5 mV.
+xtail tail_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=6 ad=36 as=36 pd=121.2 ps=121.2 $ 0.5 unit, the pair's thermal noise falls with its current
+xtail_cascode TAIL VP tail_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=360 l=1 ad=216 as=216 pd=721.2 ps=721.2 $ 36 times xtail's W/L, which it leaves near the triode edge
 
 * First-stage NMOS mirror load
 * Wide for weak inversion, over nine 8 kohm segments of 0.19 V, so gm R is 3.4 at 27 C and the
@@ -35,7 +39,8 @@ xrdp_9 rdp_8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34
 * stage carries a systematic offset near 0.6 mV, which the divider absorbs.
 xm6 VO G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=48 as=48 pd=161.2 ps=161.2
 * output-stage load, 2.5 units, so that M6 keeps several uA at the fast corner
-xload_out VO VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=300 l=6 ad=180 as=180 pd=601.2 ps=601.2
+xload_out out_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=300 l=6 ad=180 as=180 pd=601.2 ps=601.2
+xload_out_cascode VO VP out_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=900 l=1 ad=540 as=540 pd=1801.2 ps=1801.2 $ 18 times xload_out's W/L, which it leaves near the triode edge
 
 * Miller compensation
 * 4 pF holds the crossing near 40 kHz with the pair's gm at 0.5 unit; R_Z of 43 kohm, above 1/gm6, keeps the zero in the left half-plane

@@ -1,6 +1,6 @@
 * Mysbend voltage-to-current converter
 
-.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN
+.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN READY
 
 * Unit resistor, 120 kohm
 xr1 rtop r1 VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm segment, w=1 keeps the capacitance at rtop low
@@ -18,7 +18,7 @@ xinput_cascode rtop cascode_bias input_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40
 
 * Output units
 xunit1_main unit1_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
-xunit1_cascode IREF cascode_bias unit1_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ matches the input cascode
+xunit1_cascode IREF unit1_gate unit1_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ matches the input cascode
 xunit2_main unit2_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
 xunit2_cascode IREF unit2_gate unit2_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ matches the input cascode
 xunit3_main unit3_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd=241.2 ps=241.2 $ unit
@@ -31,24 +31,31 @@ xi3_main i3_tap VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=6 ad=72 as=72 pd
 xi3_cascode i3_out cascode_bias i3_tap VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=24 as=24 pd=81.2 ps=81.2 $ holds I3 against VDD, 1% of I3 is about 1 mV of VREF
 xi3_switch E3 RUN i3_out VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ series switch, its gate at VDD in operation leaves more than 1.8 V of drive above E3
 
-* Range logic
-xrange_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ minimum 5 V inverter
-xrange_low_p range_low RANGE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ twice the NMOS for even edges
+* Enable logic
+* Unit 1 runs with READY, units 2 to 4 with RANGE and READY together
+xready_b_n ready_b READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ off in power-down with VDD across it, so twice the minimum length for a tenth of its leakage
+xready_b_p ready_b READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ twice the NMOS for even edges
+xrange_low_n range_low RANGE range_nand VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ NAND with READY, two in series, so twice the inverter's
+xrange_low_n_en range_nand READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ matches xrange_low_n
+xrange_low_p range_low RANGE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ as in the inverters
+xrange_low_p_en range_low READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ matches xrange_low_p
 xrange_high_n range_high range_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ minimum 5 V inverter
 xrange_high_p range_high range_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ twice the NMOS for even edges
 
 * Switched cascode gates
-* Units 2 to 4 are switched here and never at their main devices, which stay on VP.
+* Every output unit is switched here and never at its main device, which stays on VP.
 * A unit that turns off still moves its channel charge onto VP, which the 10 pF on VP absorbs.
-xunit2_pass_n unit2_gate range_high switched_bias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit2_pass_p unit2_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit2_off unit2_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ only holds the gate at VDD, minimum
-xunit3_pass_n unit3_gate range_high switched_bias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit3_pass_p unit3_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit3_off unit3_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ only holds the gate at VDD, minimum
-xunit4_pass_n unit4_gate range_high switched_bias VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit4_pass_p unit4_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ carries no DC current, minimum
-xunit4_off unit4_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ only holds the gate at VDD, minimum
+* The switches are slow on purpose. An off unit's tap sits at VDD, and a cascode gate that falls
+* fast empties it into IREF as a spike; a gate that rises fast couples one through the cascode's
+* drain. The pass device is a PMOS alone, because an NMOS beside it kicks the gate down as it opens.
+xunit1_pass unit1_gate ready_b switched_bias unit1_gate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ long, brings the gate down over about 1 us
+xunit1_off unit1_gate READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ lifts the gate over tens of ns
+xunit2_pass unit2_gate range_low switched_bias unit2_gate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ long, brings the gate down over about 1 us
+xunit2_off unit2_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ lifts the gate over tens of ns
+xunit3_pass unit3_gate range_low switched_bias unit3_gate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ long, brings the gate down over about 1 us
+xunit3_off unit3_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ lifts the gate over tens of ns
+xunit4_pass unit4_gate range_low switched_bias unit4_gate sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ long, brings the gate down over about 1 us
+xunit4_off unit4_gate range_high VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ lifts the gate over tens of ns
 
 * Folded-cascode amplifier
 * The pair runs at 0.5 uA a side to keep its transconductance low. The loop then
@@ -81,7 +88,7 @@ xswitched_diode switched_bias switched_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5
 xvp_cap1 VP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, half of the 10 pF on VP
 xvp_cap2 VP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, half of the 10 pF on VP
 xcascode_cap cascode_bias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the bias against IREF steps
-xswitched_cap switched_bias VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, takes the gate charge of units 2 to 4
+xswitched_cap switched_bias VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, takes the gate charge of the output units
 
 * Dummies at the ends of the unit rows, the cascode row and R_U
 xmd_1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=9 as=9 pd=31.2 ps=31.2

@@ -251,6 +251,48 @@ scratch copy of its first cut on the schematic core. Findings 19 to 23 are serio
        kicked level for 50 us and time VO's return, and row range_ratio_mismatch, in whose 50
        samples the latch of the 7/2 M6 showed.
 
+Fourth review: power-down and wake-up on EN
+-------------------------------------------
+
+The plan of the enable input was read against the netlists by a reviewer who had no part in it.
+A scratch run of the whole circuit with its nodes forced, made before the review, found the G2
+junction (G below). Findings 24 and 25 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G
+     - G2 pulled to VDD in power-down forward-biases the input pair's drain-to-well junction (G2
+       is DP), lifts TAIL and turns the other side on. The scratch run drew 30.7 uA at ss.
+     - Serious
+     - G2 is pulled to VSS by an NMOS on ENB, and VO is pulled to VSS beside it.
+     - Row pd_current at tt, ss and ff and at sf and fs.
+   * - 24
+     - RUN rises within a few tenths of a us of VO passing the release level, while VP, about
+       25 pF restored by the converter's amplifier alone, still sits near its kicked level. Output
+       units connected at RUN run 1.5 to several times their value.
+     - Serious
+     - The output units wait for READY, RUN delayed by a starved chain into a 3.2 pF MIM
+       capacitor (14 us to 25 us), reset at once when RUN falls. Their cascode switches are slow
+       PMOS, each in its own well, so that neither edge spikes IREF. I3 stays on RUN, because a
+       later I3 step lifted VREF by up to 9% (design notes).
+     - Row iref_overshoot (both ranges, power-up, wake-up and the EN pulses, every corner) with
+       the fault no_ready_delay; the wake_up bench prints VP and V(rtop)/VREF at RUN's edge.
+   * - 25
+     - A kick node held at VSS in power-down reads as released the moment EN returns, so a short
+       EN pulse during a kick would turn on I3 and the output units at the kicked VP.
+     - Serious
+     - The kick node is held high by a PMOS on EN, and the kicks are cut from VP and G2 by NMOS on
+       EN. RUN is NOR(kick, ENB), so it stays low until the detector pulls the kick node down.
+     - Row en_pulse, with a 50 ns pulse at the peak of a wake-up kick and pulses of 0.2 us, 2 us
+       and 20 us in operation, both ranges, every corner, logging RUN, IREF and I3.
+
 Review of the drawn blocks
 --------------------------
 

@@ -126,7 +126,24 @@ def noise():
     save(figure, "noise.png")
 
 
-PLOTS = (vref_temp, iref_temp, vref_mismatch, psrr, startup, noise)
+def enable():
+    curve = read_curve("enable_tt.csv", ["time_us", "en_v", "vref_v", "iref_ua", "idd_ua"])
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(SIZE[0], 1.6 * SIZE[1]), dpi=DPI)
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    top.plot(curve["time_us"], curve["en_v"], label="EN")
+    top.plot(curve["time_us"], curve["vref_v"], label="VREF")
+    top.set_ylabel("V")
+    top.legend(fontsize="small", loc="right")
+    middle.plot(curve["time_us"], curve["iref_ua"])
+    middle.set_ylabel("IREF (uA)")
+    bottom.semilogy(curve["time_us"], np.maximum(curve["idd_ua"], 1e-4))
+    bottom.set_ylabel("Supply (uA)")
+    bottom.set_xlabel("Time from the start of the supply ramp (us)")
+    save(figure, "enable.png")
+
+
+PLOTS = (vref_temp, iref_temp, vref_mismatch, psrr, startup, noise, enable)
 
 
 def main():

@@ -31,11 +31,13 @@ TRUNKS = [
     ("DN", [("mysbend_core", "DN"), ("mysbend_amplifier", "DN")]),
     ("VP", [("mysbend_amplifier", "VP"), ("mysbend_startup", "VP"), ("mysbend_converter", "VP"), ("mysbend_converter", "VP_DRIVE")]),
     ("RUN", [("mysbend_startup", "RUN"), ("mysbend_converter", "RUN")]),
+    ("READY", [("mysbend_startup", "READY"), ("mysbend_converter", "READY")]),
+    ("EN", [("mysbend_startup", "EN")]),
     ("RANGE", [("mysbend_converter", "RANGE")]),
     ("IREF", [("mysbend_converter", "IREF")]),
     ("VDD", [("mysbend_amplifier", "VDD"), ("mysbend_startup", "VDD"), ("mysbend_converter", "VDD")]),
 ]
-PORTS = {"VDD": "INOUT POWER", "VSS": "INOUT GROUND", "RANGE": "INPUT SIGNAL", "VREF": "OUTPUT SIGNAL", "IREF": "OUTPUT SIGNAL"}
+PORTS = {"VDD": "INOUT POWER", "VSS": "INOUT GROUND", "EN": "INPUT SIGNAL", "RANGE": "INPUT SIGNAL", "VREF": "OUTPUT SIGNAL", "IREF": "OUTPUT SIGNAL"}
 SUPPLIES = ("VDD", "VSS")
 PIN_LENGTH = 3.0
 METALS = {"li1": "li", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}

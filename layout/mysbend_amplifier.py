@@ -1,6 +1,6 @@
 # Mysbend error amplifier layout
 
-from devices import HEAD, Drawing, join_heads, mim, mos_array, resistor_row
+from devices import HEAD, Drawing, join_heads, mim, mos_array, resistor_row, row_width
 
 OUTPUT = "build/layout/mysbend_amplifier.gds"
 
@@ -12,12 +12,20 @@ FLOOR = 12.5
 
 # Output-stage load and tail, fingers of 15/6 on VDD, the tail in the middle of the middle row
 PMOS_ROWS = [
-    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD VO VDD VO VDD VO VDD VO VDD VDD"),
-    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD VO VDD TAIL VDD TAIL VDD VO VDD VDD"),
-    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD VO VDD VO VDD VO VDD VO VDD VDD"),
+    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD out_tap VDD out_tap VDD out_tap VDD out_tap VDD VDD"),
+    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD out_tap VDD tail_tap VDD tail_tap VDD out_tap VDD VDD"),
+    ("VDD VP VP VP VP VP VP VP VP VDD", "VDD VDD out_tap VDD out_tap VDD out_tap VDD out_tap VDD VDD"),
 ]
-PMOS_LINES = [{"VDD": 1.5, "VO": 2.5, "VP": 13.0}, {"VDD": 1.5, "VO": 2.5, "TAIL": 3.5, "VP": 13.0},
-              {"VDD": 1.5, "VO": 2.5, "VP": 13.0}]
+PMOS_LINES = [{"VDD": 1.5, "out_tap": 2.5, "VP": 13.0}, {"VDD": 1.5, "out_tap": 2.5, "tail_tap": 3.5, "VP": 13.0},
+              {"VDD": 1.5, "out_tap": 2.5, "VP": 13.0}]
+
+# Output-stage cascode, three rows of twenty 15/1 fingers
+OUT_CASCODE_ROWS = [("VP " * 20, "out_tap VO " * 10 + "out_tap")] * 3
+OUT_CASCODE_LINES = [{"VDD": 1.5, "out_tap": 2.5, "VO": 4.5, "VP": 13.0}] * 3
+
+# Tail cascode, one row of twenty-four 15/1 fingers
+TAIL_CASCODE_ROWS = [("VP " * 24, "tail_tap TAIL " * 12 + "tail_tap")]
+TAIL_CASCODE_LINES = [{"VDD": 1.5, "tail_tap": 2.5, "TAIL": 3.5, "VP": 13.0}]
 
 # First-stage loads, 20/10 fingers, rows in ABBA order
 LOAD_DP = ("VSS DN DN DN DN VSS", "sdp sdp DP sdp DP sdp sdp")
@@ -30,8 +38,10 @@ LOAD_LINES = [{"sdp": 1.5, "DP": 2.5, "DN": 18.0}, {"sdn": 1.5, "DN": 18.0}, {"s
 M6_ROWS = [("G2 G2 G2 G2", "VSS VO VSS VO VSS")]
 M6_LINES = [{"VSS": 1.5, "VO": 2.5, "G2": 18.0}]
 
-# Met3 risers between the output-stage load and the first-stage loads
-PMOS_RISERS = {"VP": 121.5, "TAIL": 122.5, "VO": 123.5}
+# Met3 risers between the output-stage load and the first-stage loads, and over the cascodes
+PMOS_RISERS = {"VP": 121.5, "out_tap": 14.0, "tail_tap": 16.0}
+CASCODE_RISERS = {"VO": 12.0, "out_tap": 14.0, "tail_tap": 16.0, "TAIL": 18.0, "VP": 20.0}
+INNER_NETS = ("out_tap", "tail_tap")
 M6_RISERS = {"VO": 123.5, "G2": 124.5}
 LOAD_RISERS = {"DN": 125.5, "DP": 126.5, "sdn": 127.5, "sdp": 128.5}
 
@@ -115,6 +125,23 @@ pmos_lines = wire_array(pmos, PMOS_LINES, "VDD", PMOS_RISERS)
 ring_to_bus(pmos, "VDD", pmos_x + 10.0)
 show("PMOS", pmos)
 
+# Draw the output-stage cascode left of the load, on the load's left ring side
+# The shared side is clean only while both arrays have the same rows and top, because a taller
+# neighbour would put a second, offset column of tap contacts on it.
+print("drawing cascodes")
+out_cascode_x = pmos.ring[0] - 0.8 - row_width(20, 1.0)
+out_cascode = mos_array(d, out_cascode_x, FLOOR + 2.05, "p", 15.0, 1.0, OUT_CASCODE_ROWS)
+out_cascode_lines = wire_array(out_cascode, OUT_CASCODE_LINES, "VDD", CASCODE_RISERS)
+show("output cascode", out_cascode)
+
+# Draw the tail cascode above it, and bridge the gap between the wells
+tail_cascode = mos_array(d, 3.2, out_cascode.ring[3] + 1.0 + 1.7, "p", 15.0, 1.0, TAIL_CASCODE_ROWS)
+tail_cascode_lines = wire_array(tail_cascode, TAIL_CASCODE_LINES, "VDD", CASCODE_RISERS)
+bridge = (out_cascode.ring[0] - 0.33, out_cascode.ring[3], tail_cascode.ring[2] + 0.33, tail_cascode.ring[1])
+for layer in ("nwell", "hvi"):
+    d.box(layer, *bridge)
+show("tail cascode", tail_cascode)
+
 # Draw the first-stage loads on the right
 print("drawing first-stage loads")
 load_x = 131.3
@@ -134,9 +161,16 @@ show("M6", m6)
 bus_y["sdp"], bus_y["sdn"] = pmos.ring[3] + 1.15, pmos.ring[3] + 2.15
 bus_taps["sdp"], bus_taps["sdn"] = [], []
 risers = {}
-for found, xs in ((pmos_lines, PMOS_RISERS), (load_lines, LOAD_RISERS), (m6_lines, M6_RISERS)):
+for found, xs in ((pmos_lines, PMOS_RISERS), (load_lines, LOAD_RISERS), (m6_lines, M6_RISERS),
+                  (out_cascode_lines, CASCODE_RISERS), (tail_cascode_lines, CASCODE_RISERS)):
     for net, ys in found.items():
         risers.setdefault((net, xs[net]), []).extend(ys)
+
+# Join each cascode's source to its partner's drain on met3 alone
+for net in INNER_NETS:
+    x = CASCODE_RISERS[net]
+    ys = risers.pop((net, x))
+    d.vwire("met3", x, min(ys), max(ys), 0.5)
 for (net, x), ys in risers.items():
     to_bus(net, x, max(ys))
     if min(ys) < bus_y[net]:
@@ -217,8 +251,8 @@ for segment in (zero[0], zero[-1]):
 d.label("met2", "zero", zero[0].x, zero[0].near)
 to_bus("VO", zero[-1].x, zero[-1].near)
 
-# Place the capacitor with its bottom plate on zero
-mim_y = zero_y + HEAD + 2.2
+# Place the capacitor above the tail cascode with its bottom plate on zero
+mim_y = max(zero_y + HEAD + 2.2, tail_cascode.ring[3] + 2.0)
 bottom, top = mim(d, 0.0, mim_y, 45.0, 45.0)
 d.vwire("met3", zero[0].x, zero[0].near, bottom[1] + 0.5, 0.5)
 

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import HEAD, STRIP, Drawing, join_heads, mim, mos_array, resistor_row
+from devices import HEAD, STRIP, Drawing, join_heads, mim, mos_array, resistor_row, row_width
 
 OUTPUT = "build/layout/mysbend_converter.gds"
 
@@ -22,7 +22,7 @@ CASCODE_ISLANDS = [
     ("VDD", "VDD VDD"),
     ("cascode_bias", "rtop input_tap"),
     ("cascode_bias", "i3_tap i3_out"),
-    ("cascode_bias cascode_bias unit2_gate unit2_gate unit3_gate unit3_gate unit4_gate unit4_gate",
+    ("unit1_gate unit1_gate unit2_gate unit2_gate unit3_gate unit3_gate unit4_gate unit4_gate",
      "IREF unit1_tap IREF unit2_tap IREF unit3_tap IREF unit4_tap IREF"),
     ("cascode_bias", "i3_out i3_tap"),
     ("cascode_bias", "input_tap rtop"),
@@ -33,19 +33,24 @@ CASCODE_WIDTH, CASCODE_LENGTH = 20.0, 1.0
 # Other arrays: kind, width, length, ring net, rows (gate nets, then source and drain nets), bottom first
 LOGIC_ARRAYS = [
     ("n", 4.0, 1.0, "VSS", [("RUN", "E3 i3_out")]),
-    ("n", 1.0, 0.5, "VSS", [
-        ("RANGE", "range_low VSS"),
-        ("range_low", "range_high VSS"),
-        ("range_high", "unit2_gate switched_bias"),
-        ("range_high", "unit3_gate switched_bias"),
-        ("range_high", "unit4_gate switched_bias"),
+    ("n", 1.0, 1.0, "VSS", [("READY", "ready_b VSS")]),
+    ("n", 2.0, 0.5, "VSS", [("RANGE READY", "range_low range_nand VSS")]),
+    ("n", 1.0, 0.5, "VSS", [("range_low", "range_high VSS")]),
+    ("p", 2.0, 0.5, "VDD", [
+        ("READY RANGE", "ready_b VDD range_low"),
+        ("READY range_low", "range_low VDD range_high"),
     ]),
-    ("p", 1.0, 0.5, "VDD", [
-        ("RANGE RANGE", "range_low VDD range_low"),
-        ("range_low range_low", "range_high VDD range_high"),
-        ("range_high range_low", "VDD unit2_gate switched_bias"),
-        ("range_high range_low", "VDD unit3_gate switched_bias"),
-        ("range_high range_low", "VDD unit4_gate switched_bias"),
+]
+# Each pass device has an n-well of its own, tied to the cascode gate that it drives, so that it sees no
+# body effect. Its ring net is that gate, and the stack's 2 um gaps keep the wells apart (nwell.2a, 1.27 um).
+SWITCH_ARRAYS = [
+    ("p", 0.42, 20.0, "unit1_gate", [("ready_b", "switched_bias unit1_gate")]),
+    ("p", 0.42, 20.0, "unit2_gate", [("range_low", "switched_bias unit2_gate")]),
+    ("p", 0.42, 20.0, "unit3_gate", [("range_low", "switched_bias unit3_gate")]),
+    ("p", 0.42, 20.0, "unit4_gate", [("range_low", "switched_bias unit4_gate")]),
+    ("p", 0.42, 4.0, "VDD", [
+        ("READY range_high", "unit1_gate VDD unit2_gate"),
+        ("range_high range_high", "unit3_gate VDD unit4_gate"),
     ]),
 ]
 AMPLIFIER_ARRAYS = [
@@ -62,20 +67,25 @@ AMPLIFIER_ARRAYS = [
     ("p", 2.0, 8.0, "VDD", [("cascode_bias switched_bias", "cascode_bias VDD switched_bias")]),
 ]
 
+# Nets that stay inside one diffusion and get no line
+INTERNAL = {"range_nand"}
+
 # Riser fields, left to right. VDD is last, beside the capacitor plates, so that no plate tab crosses another riser.
 FIELDS = {
-    "logic": ["VSS", "E3", "RUN", "i3_out", "RANGE", "range_low", "range_high", "unit2_gate", "unit3_gate",
-              "unit4_gate", "switched_bias", "VDD"],
+    "logic": ["VSS", "E3", "RUN", "i3_out", "RANGE", "READY", "ready_b", "range_low", "range_high", "VDD"],
     "mirror": ["input_tap", "unit1_tap", "unit2_tap", "unit3_tap", "unit4_tap", "i3_tap", "rtop", "IREF", "i3_out",
-               "cascode_bias", "unit2_gate", "unit3_gate", "unit4_gate", "VP", "VDD"],
+               "cascode_bias", "unit1_gate", "unit2_gate", "unit3_gate", "unit4_gate", "VP", "VDD"],
+    "switches": ["READY", "ready_b", "range_low", "range_high", "switched_bias", "unit1_gate", "unit2_gate",
+                 "unit3_gate", "unit4_gate", "VDD"],
     "amplifier": ["VSS", "VREF", "rtop", "VP_DRIVE", "tail", "fold_left", "fold_right", "mirror_gate", "load_left",
                   "load_right", "sink_bias", "ncascode_bias", "cascode_bias", "switched_bias", "VP", "VDD"],
 }
 
 # Channel buses, bottom first, and pin pads, left to right
-BUSES = ["VDD", "VSS", "VP", "VP_DRIVE", "VREF", "IREF", "RANGE", "E3", "RUN", "rtop", "i3_out", "cascode_bias",
-         "switched_bias", "unit2_gate", "unit3_gate", "unit4_gate"]
-PADS = ["VDD", "VSS", "VREF", "RANGE", "IREF", "VP", "VP_DRIVE", "E3", "RUN"]
+BUSES = ["VDD", "VSS", "VP", "VP_DRIVE", "VREF", "IREF", "RANGE", "E3", "RUN", "READY", "rtop", "i3_out",
+         "cascode_bias", "switched_bias", "ready_b", "range_low", "range_high", "unit1_gate", "unit2_gate",
+         "unit3_gate", "unit4_gate"]
+PADS = ["VDD", "VSS", "VREF", "RANGE", "IREF", "VP", "VP_DRIVE", "E3", "RUN", "READY"]
 PAD_WIDTH = {"VDD": 6.0, "VSS": 6.0}
 INNER_LABELS = ["rtop", "i3_tap", "i3_out", "unit1_tap", "tail", "range_low", "range_high", "cascode_bias",
                 "switched_bias"]
@@ -109,7 +119,7 @@ def line_slots(base, width, below):
 def row_nets(gates, regions, ring_net):
     nets = []
     for net in regions.split() + gates.split():
-        if net != ring_net and net not in nets:
+        if net != ring_net and net not in INTERNAL and net not in nets:
             nets.append(net)
     return nets
 
@@ -120,6 +130,8 @@ def hook(field, row, line_y, ring_net, below, above):
     for x, net in row.columns:
         if net == ring_net:
             d.vwire("met1", x, row.base - below - STRIP / 2, row.base + 0.05, 0.29)
+            continue
+        if net in INTERNAL:
             continue
         y = line_y[net]
         if y < row.base:
@@ -160,6 +172,12 @@ def place_array(field, spec, left, bottom):
     return array.ring
 
 
+def ring_width(spec):
+    """Width of an array's tap ring at the default side clearance."""
+    _, _, length, _, rows = spec
+    return row_width(len(rows[0][0].split()), length) + 2 * (0.8 + STRIP)
+
+
 def stack(field, specs, left, bottom):
     """Draw arrays one above the other, and return the right edge of the stack."""
     right = left
@@ -190,7 +208,7 @@ bus_taps = {net: [] for net in BUSES}
 right_edges = {}
 
 # Draw R_U as one row with a dummy at each end, its segments joined head to head
-print("drawing unit resistor and range logic")
+print("drawing unit resistor and enable logic")
 FIELD_X["logic"] = 0.3
 left = FIELD_X["logic"] + len(FIELDS["logic"]) * RISER_PITCH + GAP
 segments = resistor_row(d, left + 0.2, base + 0.2 + HEAD, RES_WIDTH, RES_PITCH, [RES_LENGTH] * (RES_SEGMENTS + 2))
@@ -208,7 +226,7 @@ for k, net in ((0, "VSS"), (last, "VSS"), (1, "rtop")):
     d.via1(segments[k].x, BUS_Y[net])
     bus_taps[net].append(segments[k].x)
 
-# Stack the range logic and the I3 switch above R_U
+# Stack the I3 switch and the enable logic above R_U
 logic_right = stack("logic", LOGIC_ARRAYS, left, segments[0].far + HEAD / 2 + 0.2 + GAP)
 right_edges["logic"] = max(logic_right, segments[last].x + RES_WIDTH / 2 + 0.2)
 
@@ -243,6 +261,14 @@ print(f"  unit array, {ring[2] - ring[0]:.2f} x {ring[3] - ring[1]:.2f} um")
 plate_left = max(left, FIELD_X["mirror"] + (len(FIELDS["mirror"]) - 1) * RISER_PITCH + PLATE_CLEARANCE)
 plate_right = capacitors("mirror", MIRROR_CAPS, plate_left, base)
 right_edges["mirror"] = max(ring[2] + WELL, plate_right)
+
+# Stack the gate switches above the unit array, flush with its right edge
+# Their risers come down over the unit array and the cascodes, clear of the plates' met3.
+print("drawing cascode gate switches")
+left = right_edges["mirror"] - max(ring_width(spec) for spec in SWITCH_ARRAYS) - 2 * WELL
+FIELD_X["switches"] = left - GAP - len(FIELDS["switches"]) * RISER_PITCH
+assert FIELD_X["switches"] > plate_right + PLATE_CLEARANCE, FIELD_X["switches"]
+stack("switches", SWITCH_ARRAYS, left, ring[3] + WELL + GAP)
 
 # Stack the amplifier and the bias branches, with their capacitors over them
 print("drawing amplifier and bias branches")
@@ -296,6 +322,7 @@ for net in PADS:
     width = PAD_WIDTH.get(net, 2.0)
     pad_x[net] = x + width / 2
     x += width + 3.0
+assert x < FIELD_X["switches"], "the pads reach under the switch risers"
 for net, x in pad_x.items():
     width = PAD_WIDTH.get(net, 2.0)
     d.pad(net, x, 0.0, width)

@@ -4,150 +4,199 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Drawing, mos_array
+from devices import STRIP, Drawing, mim, mos_array
 
 OUTPUT = "build/layout/mysbend_startup.gds"
 
-# Device rows: gate nets, then source and drain nets, bottom row first
-CHAIN_ROWS = [
-    ("VSS VSS VSS", "kick pu8 pu7 pu6"),
-    ("VSS VSS VSS", "pu3 pu4 pu5 pu6"),
-    ("VSS VSS VSS", "pu3 pu2 pu1 VDD"),
+# Strips from the bottom up, each a kind, the left edge of its rings and its islands left to right:
+# width, length and rows of (gate nets, source and drain nets), bottom row first. Neighbouring islands
+# share a side of their rings. The small PMOS strip starts right of the edge, so that it reaches under
+# the VDD riser.
+STRIPS = [
+    ("n", 0.33, [
+        (2.0, 20.0, [("VO kick kick", "kick VSS kg2 VSS")]),
+    ]),
+    ("n", 0.33, [
+        (0.6, 20.0, [("kick", "VSS kvp")]),
+        (1.0, 1.0, [("EN", "VP kvp")]),
+        (1.0, 1.0, [("EN", "enb VSS")]),
+        (1.0, 1.0, [("enb kick", "VO VSS RUN")]),
+        (1.0, 0.5, [("enb enb", "G2 VSS RUN")]),
+        (2.0, 0.5, [("EN", "kg2 G2")]),
+        (1.0, 0.5, [("wait", "READY VSS")]),
+    ]),
+    ("n", 0.33, [
+        (0.42, 20.0, [
+            ("RUN RUN RUN", "wait wait1 wait2 wait3"),
+            ("RUN RUN RUN", "wait6 wait5 wait4 wait3"),
+            ("RUN RUN RUN", "wait6 wait7 wait8 wait9"),
+            ("RUN RUN RUN", "VSS wait11 wait10 wait9"),
+        ]),
+    ]),
+    ("p", 6.0, [
+        (2.0, 0.5, [("EN wait", "enb VDD READY")]),
+        (1.0, 0.5, [("EN RUN", "kick VDD wait")]),
+        (1.0, 0.5, [("enb", "RUN run_p")]),
+        (1.0, 1.0, [("kick", "run_p VDD")]),
+        (1.0, 4.0, [("EN", "VP VDD")]),
+    ]),
+    ("p", 0.33, [
+        (0.42, 20.0, [
+            ("VSS VSS VSS", "kick pu8 pu7 pu6"),
+            ("VSS VSS VSS", "pu3 pu4 pu5 pu6"),
+            ("VSS VSS VSS", "pu3 pu2 pu1 VDD"),
+        ]),
+    ]),
 ]
-DETECTOR_ROW = [("VO kick kick", "kick VSS G2 VSS")]
-KICK_VP_ROW = [("kick", "VSS VP")]
-RUN_N_ROW = [("kick", "VSS RUN")]
-RUN_P_ROW = [("kick", "VDD RUN")]
 
-# Ring corner, well gap and pads (um)
-LEFT = 0.33
-BOTTOM = 4.0
-WELL_GAP = 2.0
-PAD_Y = 1.0
-PAD = 2.0
-WIDE_PAD = 6.0
+# Met3 risers left to right; ports drop straight onto their pads on the bottom edge
+RISERS = ["VSS", "kick", "VO", "enb", "VP", "kvp", "G2", "kg2", "EN", "run_p", "RUN", "wait", "READY", "VDD"]
+PORTS = {"VSS": 6.0, "VO": 2.0, "VP": 2.0, "G2": 2.0, "EN": 2.0, "RUN": 2.0, "READY": 2.0, "VDD": 6.0}
+RING_NET = {"n": "VSS", "p": "VDD"}
+
+RISER_PITCH = 1.25
+PAD_GAP = 0.5
+LINE_PITCH = 0.8
+# Magic wants 0.37 um from MV n+ diffusion to the p-tap (diff/tap.15b), more than the PMOS needs
+SIDE = {"n": 0.4, "p": 0.3}
+STRIP_BOTTOM = 3.0
+STRIP_GAP = 2.0
+WELL = 0.33
+MIM_SIZE = 40.0
 
 d = Drawing("mysbend_startup")
 
 
-def ring_origin(x1, y1):
-    """Device origin for a ring whose lower left corner is (x1, y1), at the default clearances."""
-    return x1 + 1.3, y1 + 1.7
+def riser_positions():
+    """Risers at a fixed pitch, pushed right where a pad would touch the pad before it."""
+    positions = {}
+    x, pad_right = 2.0, -PAD_GAP
+    for net in RISERS:
+        if net in PORTS:
+            x = max(x, pad_right + PAD_GAP + PORTS[net] / 2)
+            pad_right = x + PORTS[net] / 2
+        positions[net] = x
+        x += RISER_PITCH
+    return positions
 
 
-def column(row, net):
-    return [x for x, name in row.columns if name == net]
+def to_ring(x, row, below):
+    d.vwire("met1", x, row.base - below - STRIP / 2, row.base + 0.05, 0.29)
 
 
-def to_ring(x, row):
-    """met1 from a column down into the tap strip below its row."""
-    d.vwire("met1", x, row.base - 1.45, row.base + 0.05, 0.29)
+def hook(row, line_y, ring_net, below):
+    """Join each column and gate of a row to its net's line, or the ring net to the tap strip below."""
+    for x, net in row.columns:
+        if net == ring_net:
+            to_ring(x, row, below)
+        elif net in line_y:
+            d.vwire("met1", x, line_y[net], row.base + 0.05, 0.29)
+            d.via1(x, line_y[net])
+            ends.setdefault((net, line_y[net]), []).append(x)
+    for x, net in row.gates:
+        if net in line_y:
+            d.vwire("met1", x, line_y[net], row.contact_y, 0.32)
+            d.via1(x, line_y[net])
+            ends.setdefault((net, line_y[net]), []).append(x)
 
 
-# Draw the detector and G2 kick, with the VP kick above and the RUN inverter's NMOS beside
-print("drawing NMOS rings")
-detector_array = mos_array(d, *ring_origin(LEFT, BOTTOM), "n", 2.0, 20.0, DETECTOR_ROW)
-detector_row = detector_array.rows[0]
-vp_array = mos_array(d, *ring_origin(LEFT, detector_array.ring[3]), "n", 0.6, 20.0, KICK_VP_ROW)
-vp_row = vp_array.rows[0]
-run_n_array = mos_array(d, *ring_origin(detector_array.ring[2], BOTTOM), "n", 1.0, 1.0, RUN_N_ROW)
-run_n_row = run_n_array.rows[0]
+def chain(rows, ring_net):
+    """Jumpers where a net continues in the row above, and the gates of every row joined to the first."""
+    for lower, upper in zip(rows, rows[1:]):
+        for (x, net), (_, above) in zip(lower.columns, upper.columns):
+            if net == above and net != ring_net and net not in riser_x:
+                d.via1(x, lower.base + 0.21)
+                d.via1(x, upper.base + 0.21)
+                d.vwire("met2", x, lower.base + 0.21, upper.base + 0.21, 0.3)
+    gate_x = rows[0].gates[0][0]
+    for row in rows:
+        d.hwire("met1", row.contact_y, row.gates[0][0], row.gates[-1][0], 0.3)
+        d.via1(gate_x, row.contact_y)
+    d.vwire("met2", gate_x, rows[0].contact_y, rows[-1].contact_y, 0.3)
 
-# Draw the starved pull-up above the well gap, with the RUN inverter's PMOS beside
-print("drawing PMOS rings")
-well_bottom = vp_array.ring[3] + WELL_GAP
-chain_array = mos_array(d, *ring_origin(LEFT, well_bottom), "p", 0.42, 20.0, CHAIN_ROWS)
-chain = chain_array.rows
-run_p_array = mos_array(d, *ring_origin(chain_array.ring[2], well_bottom), "p", 1.0, 1.0, RUN_P_ROW)
-run_p_row = run_p_array.rows[0]
 
-# Tie sources to their rings
-print("joining sources to the rings")
-for x in column(detector_row, "VSS"):
-    to_ring(x, detector_row)
-to_ring(column(vp_row, "VSS")[0], vp_row)
-to_ring(column(run_n_row, "VSS")[0], run_n_row)
-to_ring(column(run_p_row, "VDD")[0], run_p_row)
-to_ring(column(chain[2], "VDD")[0], chain[2])
+riser_x = riser_positions()
+ends = {}
+points = {net: [] for net in riser_x}
+rings = {"n": [], "p": []}
 
-# Tie the chain's gates to VSS and join its rows
-print("wiring the chain")
-tie_x = chain[0].gates[0][0]
-for row in chain:
-    d.hwire("met1", row.contact_y, row.gates[0][0], row.gates[-1][0], 0.3)
-    d.stack(tie_x, row.contact_y)
-tie_y = vp_array.ring[3] - 0.25
-d.stack(tie_x, tie_y)
-d.vwire("met3", tie_x, tie_y, chain[2].contact_y, 0.4)
-for lower, upper, net in ((chain[0], chain[1], "pu6"), (chain[1], chain[2], "pu3")):
-    x = column(lower, net)[0]
-    d.via1(x, lower.base + 0.21)
-    d.via1(x, upper.base + 0.21)
-    d.vwire("met2", x, lower.base + 0.21, upper.base + 0.21, 0.3)
+# Draw each strip with one line per net below its first rows
+print("drawing device strips")
+bottom = STRIP_BOTTOM
+for kind, left, islands in STRIPS:
+    ring_net = RING_NET[kind]
+    nets = []
+    for _, _, rows in islands:
+        gates, regions = rows[0]
+        for net in regions.split() + gates.split():
+            if net != ring_net and net in riser_x and net not in nets:
+                nets.append(net)
+    below = 1.2 + LINE_PITCH * max(0, len(nets) - 1)
+    widest = max(width for width, _, _ in islands)
+    x, top = left, bottom
 
-# Run kick from the chain's end to the detector's drain, then through the well gap to every kick gate
-print("wiring kick")
-kick_x = column(chain[0], "kick")[0]
-kick_top = chain[0].base + 0.21
-d.via1(kick_x, kick_top)
-detector_y = detector_row.base + 1.0
-d.via1(kick_x, detector_y)
-d.vwire("met2", kick_x, detector_y, kick_top, 0.3)
+    # Raise the narrower islands' rings to the same top, because a shared side of two heights
+    # gets two offset contact columns and breaks ct.2
+    for width, length, rows in islands:
+        array = mos_array(d, x + SIDE[kind] + STRIP, bottom + below + STRIP, kind, width, length, rows,
+                          side=SIDE[kind], below=below, above=1.0 + widest - width)
+        line_y = {net: array.rows[0].base - 0.7 - LINE_PITCH * k for k, net in enumerate(nets)}
+        hook(array.rows[0], line_y, ring_net, below)
+        for row in array.rows[1:]:
+            hook(row, {}, ring_net, below)
+        if len(rows) > 1:
+            chain(array.rows, ring_net)
+        x, top = array.ring[2] - STRIP, max(top, array.ring[3])
+    rings[kind].append((left, bottom, x + STRIP, top))
+    for net in nets:
+        points[net].append(line_y[net])
+    print(f"  {kind} strip from ({left:.2f}, {bottom:.2f}) to ({x + STRIP:.2f}, {top:.2f}), {len(nets)} lines")
+    bottom = top + STRIP_GAP + (2 * WELL if kind == "p" else 0.0)
 
-# Land on the VP kick's gate pad near its left end
-vp_gate_x = vp_row.gates[0][0] - 9.0
-d.via1(vp_gate_x, vp_row.contact_y)
-d.hwire("met2", vp_row.contact_y, kick_x, vp_gate_x, 0.3)
+block_top = top + WELL
 
-kick_gates = [x for x, net in detector_row.gates if net == "kick"]
-d.hwire("met1", detector_row.contact_y, kick_gates[0], kick_gates[-1], 0.3)
-d.via1(kick_gates[0], detector_row.contact_y)
+# Tie every ring's bottom strip to its supply riser
+for kind, net in RING_NET.items():
+    for x1, y1, x2, _ in rings[kind]:
+        assert x1 + 0.5 < riser_x[net] < x2 - 0.5, (net, x1, x2)
+        d.stack(riser_x[net], y1 + STRIP / 2)
+        points[net].append(y1 + STRIP / 2)
 
-gap_y = (vp_array.ring[3] + well_bottom) / 2
-run_gate_x = run_n_row.gates[0][0]
-d.hwire("met2", gap_y, kick_x - 0.15, run_gate_x + 0.15, 0.3)
-d.vwire("met2", kick_gates[0], detector_row.contact_y, gap_y, 0.3)
-d.via1(run_gate_x, run_n_row.contact_y)
-d.via1(run_gate_x, run_p_row.contact_y)
-d.vwire("met2", run_gate_x, run_n_row.contact_y, run_p_row.contact_y, 0.3)
-d.label("met2", "kick", (kick_x + kick_gates[0]) / 2, gap_y)
+# Place the capacitor over the upper strips right of the risers, its bottom plate tabbed to VDD
+print("drawing wait capacitor")
+vdd_x = riser_x["VDD"]
+plate_left = vdd_x + 0.4
+plate, top_plate = mim(d, plate_left, block_top - MIM_SIZE - 0.28, MIM_SIZE, MIM_SIZE)
+plate_y = (plate[1] + plate[3]) / 2
+d.hwire("met3", plate_y, vdd_x, plate_left + 1.0, 2.0)
+points["VDD"].append(plate_y)
 
-# Join both inverter drains and drop RUN to its pad
-run_x = column(run_n_row, "RUN")[0]
-d.via1(run_x, run_n_row.base + 0.5)
-d.via1(run_x, run_p_row.base + 0.5)
-d.vwire("met2", run_x, PAD_Y, run_p_row.base + 0.5, 0.3)
+# Take the top plate left on met4 to the wait riser
+wait_y = plate_y + 4.0
+d.hwire("met4", wait_y, riser_x["wait"] - 0.25, top_plate[0] + 1.0, 1.0)
+d.via3(riser_x["wait"], wait_y)
+points["wait"].append(wait_y)
 
-# Drop the ports to their pads on the bottom edge
-print("drawing pads")
-drops = {
-    "VO": (detector_row.gates[0][0], detector_row.contact_y),
-    "VP": (column(vp_row, "VP")[0], vp_row.base + 0.3),
-    "G2": (column(detector_row, "G2")[0], detector_row.base + 1.0),
-}
-for net, (x, y) in drops.items():
-    d.via1(x, y)
-    d.vwire("met2", x, PAD_Y, y, 0.3)
-pads = {net: (x, PAD) for net, (x, _) in drops.items()}
-pads["RUN"] = (run_x, PAD)
+# Run every line out to its riser, and every riser down to its pad
+print("drawing risers and pads")
+for (net, y), xs in ends.items():
+    x = riser_x[net]
+    if len(points[net]) < 2 and net not in PORTS:
+        d.hwire("met2", y, min(xs) - 0.16, max(xs) + 0.16, 0.32)
+        continue
+    d.hwire("met2", y, min(xs + [x]) - 0.16, max(xs + [x]) + 0.16, 0.32)
+    d.via2(x, y)
+for net, x in riser_x.items():
+    ys = points[net]
+    if net in PORTS:
+        d.pad(net, x, 0.0, PORTS[net])
+        ys = ys + [1.0]
+    if len(ys) > 1:
+        width = 1.0 if net in ("VSS", "VDD") else 0.4
+        d.vwire("met3", x, min(ys) - 0.2, max(ys) + 0.2, width)
 
-vss_x = kick_gates[0]
-strip_y = detector_array.ring[1] + 0.25
-for x in (vss_x - 0.5, vss_x + 0.5):
-    d.stack(x, strip_y)
-d.vwire("met3", vss_x, PAD_Y, strip_y, 1.4)
-pads["VSS"] = (vss_x, WIDE_PAD)
-
-vdd_x = (column(detector_row, "G2")[0] + detector_array.ring[2]) / 2
-vdd_y = chain_array.ring[1] + 0.25
-d.stack(vdd_x, vdd_y)
-d.vwire("met3", vdd_x, PAD_Y, vdd_y, 0.4)
-pads["VDD"] = (vdd_x, WIDE_PAD)
-
-for net, (x, width) in pads.items():
-    if net not in ("VSS", "VDD"):
-        d.via2(x, PAD_Y)
-    d.pad(net, x, 0.0, width)
-    print(f"pad {net} at ({x:.3f}, {PAD_Y:.3f})")
-
+# Name the kick node for the benches that force it
+d.label("met2", "kick", riser_x["kick"], points["kick"][0])
+for net in PORTS:
+    print(f"  pad {net} at ({riser_x[net]:.3f}, 1.000)")
 d.write(OUTPUT)

@@ -217,7 +217,7 @@ def read_layout(core_schematic, amplifier_schematic, converter_schematic):
 
 @dataclass
 class NoiseParts:
-    """Instance names, inside their blocks, of the amplifier's load with its degeneration and of the converter's fully-on switches."""
+    """Instance names of the amplifier's load with its degeneration, and block.instance names of the fully-on switches."""
     load: list
     switches: list
 
@@ -270,16 +270,23 @@ def noise_parts(netlist):
                 nodes |= set(nets[:2]) - {"vss"}
                 growing = True
 
-    # The range inverters and the I3 switch
+    # The converter's logic and I3 switch, and the start-up's switches on EN and RUN
     switches = []
     for words in subcircuit(netlist, "mysbend_converter"):
         model, nets = device(words)
         if not model or "fet" not in model:
             continue
         ends = {nets[0], nets[2]}
-        inverter = nets[1] in ("range", "range_low") and ends & {"range_low", "range_high"} and ends & {"vss", "vdd"}
-        if inverter or (nets[1] == "run" and "e3" in ends):
-            switches.append(words[0].lower())
-    if len(switches) < 5:
-        raise ModelError(f"{netlist}: mysbend_converter shows {len(switches)} of the four range inverter devices and the I3 switch")
+        logic = nets[1] in ("range", "range_low", "ready") and ends & {"vss", "vdd", "range_nand"}
+        if logic or (nets[1] == "run" and "e3" in ends):
+            switches.append(f"xconverter.{words[0].lower()}")
+    if len(switches) < 9:
+        raise ModelError(f"{netlist}: mysbend_converter shows {len(switches)} of its eight logic devices, unit 1's pull-up and the I3 switch")
+    found = len(switches)
+    for words in subcircuit(netlist, "mysbend_startup"):
+        model, nets = device(words)
+        if model and "nfet" in model and nets[1] in ("en", "run"):
+            switches.append(f"xstartup.{words[0].lower()}")
+    if len(switches) - found < 3:
+        raise ModelError(f"{netlist}: mysbend_startup shows {len(switches) - found} NMOS switches on EN and RUN")
     return NoiseParts(sorted(name for name, _ in loads) + sorted(reached), sorted(switches))

@@ -13,11 +13,14 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 
 # Devices whose noise the kit cannot give
 # A fully-on nfet_g5v0d10v5 with no drain-source voltage gets negative thermal noise, which ngspice
-# prints as nan. The range inverters of the converter are such switches, and they drive only the
+# prints as nan. The converter's enable and range logic are such switches, and they drive only the
 # cascode switches of the output units, never VREF. The I3 switch is one too (its nan was seen with
 # fast process at -40 C); it sits in series with the cascoded I3 source, whose output resistance
-# keeps its noise voltage out of I3.
-SWITCHES = ("xrange_low_n", "xrange_low_p", "xrange_high_n", "xrange_high_p", "xi3_switch")
+# keeps its noise voltage out of I3. So are the start-up's switches on EN and RUN, which carry no
+# current in operation.
+SWITCHES = ("xconverter.xrange_low_n", "xconverter.xrange_low_n_en", "xconverter.xrange_low_p", "xconverter.xrange_low_p_en",
+            "xconverter.xrange_high_n", "xconverter.xrange_high_p", "xconverter.xready_b_n", "xconverter.xready_b_p",
+            "xconverter.xi3_switch", "xstartup.xen_n", "xstartup.xkvp_cut", "xstartup.xkg2_cut")
 
 GROUPS = [
     ("amplifier second stage and compensation", re.compile(r"\.xdut\.xamplifier\.")),
@@ -70,7 +73,8 @@ def block_parts(block, names):
 
 def analyse(summary, density, band, load_parts=("xload_dp", "xload_dn"), switches=SWITCHES):
     """Integrate the noise density and sum each group of devices, with the amplifier's load and its degeneration as one group."""
-    load, unmodelled_parts = block_parts("xamplifier", load_parts), block_parts("xconverter", switches)
+    load = block_parts("xamplifier", load_parts)
+    unmodelled_parts = re.compile(rf"\.xdut\.({'|'.join(re.escape(name.lower()) for name in switches)})\.")
     patterns = [("amplifier first-stage load", load), *GROUPS]
     totals = device_totals(summary)
     try:

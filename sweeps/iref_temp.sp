@@ -11,14 +11,16 @@ vload VLOAD 0 {vdd}
 * Low range copy, RANGE at VSS
 vrange_low RANGE_LOW_IN 0 0
 rrange_low RANGE_LOW_IN RANGE_LOW 1k
-xlow VDD 0 RANGE_LOW VREF_LOW IREF_LOW_OUT mysbend
+xlow VDD 0 EN_LOW RANGE_LOW VREF_LOW IREF_LOW_OUT mysbend
+ren_low VDD EN_LOW 1k
 viref_low IREF_LOW_OUT IREF_LOW 0
 xload_low VLOAD 0 VREF_LOW IREF_LOW bench_loads cload=10p
 
 * High range copy, RANGE at VDD
 vrange_high RANGE_HIGH_IN 0 {vdd}
 rrange_high RANGE_HIGH_IN RANGE_HIGH 1k
-xhigh VDD 0 RANGE_HIGH VREF_HIGH IREF_HIGH_OUT mysbend
+xhigh VDD 0 EN_HIGH RANGE_HIGH VREF_HIGH IREF_HIGH_OUT mysbend
+ren_high VDD EN_HIGH 1k
 viref_high IREF_HIGH_OUT IREF_HIGH 0
 xload_high VLOAD 0 VREF_HIGH IREF_HIGH bench_loads cload=10p
 

@@ -22,6 +22,7 @@ SCRIPT = "sweeps/record.py"
 TARGET_V = 1.200
 TARGET_RATIO = 4.0
 STARTUP_POINTS = 500
+ENABLE_POINTS = 2000
 MODEL_SAMPLES = 1000
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -33,6 +34,7 @@ FIGURES = {
                   "iref_high_max_ua", "ratio_min", "ratio_max"),
     "psrr_curve": ("psrr_10hz_db", "psrr_1khz_db", "psrr_1mhz_db", "psrr_min_db"),
     "startup": ("settle_us", "vref_final_v"),
+    "enable": ("enable_vref_fall_us", "enable_wake_us"),
     "vref": ("vref_sigma_v",),
     "ratio": ("ratio_sigma",),
     "model": ("model_sigma_mv", "vref_model_v", "vref_noise_uv", "noise_1khz_nv"),
@@ -44,6 +46,7 @@ CURVES = {
     "iref_temp": ("iref_temp.txt", ("temp_c", "low_ua", "high_ua"), "temp-sweep"),
     "psrr_curve": ("psrr_curve.txt", ("frequency_hz", "psrr_db"), "frequency"),
     "startup": ("startup.txt", ("time_s", "vref_v"), "time"),
+    "enable": ("enable.txt", ("time_s", "en_v", "vref_v", "iref_ua", "idd_ua"), "time"),
     "model": ("noise_density.txt", ("frequency_hz", "density"), "frequency"),
 }
 SAMPLED = {"vref": "vref_v", "ratio": "iref_ratio"}
@@ -230,7 +233,7 @@ def read_run(sweep, signoff_folder, logs):
 
 # Writing
 
-UNITS = {"tc_box_ppm": "ppm/C", "settle_us": "us", "vref_noise_uv": "uV", "noise_1khz_nv": "nV/rtHz"}
+UNITS = {"tc_box_ppm": "ppm/C", "settle_us": "us", "enable_vref_fall_us": "us", "enable_wake_us": "us", "vref_noise_uv": "uV", "noise_1khz_nv": "nV/rtHz"}
 
 
 def unit(name):
@@ -304,6 +307,12 @@ def write_curves(outcomes, folder, failures):
             return ["time_us", "vref_v"], [time * 1e6, vref]
         return make
 
+    def enable(outcome):
+        curve = outcome.curves["tt"]
+        columns = [decimate(curve["time_s"], curve[name], ENABLE_POINTS)[1] for name in ("en_v", "vref_v", "iref_ua", "idd_ua")]
+        time = decimate(curve["time_s"], curve["vref_v"], ENABLE_POINTS)[0]
+        return ["time_us", "en_v", "vref_v", "iref_ua", "idd_ua"], [time * 1e6, *columns]
+
     def sampled(column):
         def make(outcome):
             samples = sorted(outcome.samples)
@@ -323,6 +332,7 @@ def write_curves(outcomes, folder, failures):
     table("psrr.csv", "psrr_curve", by_corner("frequency_hz", "psrr_db", "_db"))
     table("startup_ss.csv", "startup", waveform("ss"))
     table("startup_ff.csv", "startup", waveform("ff"))
+    table("enable_tt.csv", "enable", enable)
     table("vref_samples.csv", "vref", sampled("vref_v"))
     table("ratio_samples.csv", "ratio", sampled("iref_ratio"))
     table("model_samples.csv", "model", model_samples)
@@ -416,6 +426,11 @@ SECTIONS = [
      f"start of the ramp until VREF stays within 1%. The waveforms in doc/curves/ keep about {STARTUP_POINTS} of the "
      "simulator's points.",
      [("Settling time (us)", "settle_us", 1), ("Final VREF (V)", "vref_final_v", 4)]),
+    ("enable", "Power-down and wake-up",
+     "ramps the supply with EN high and RANGE high, pulls EN low from 150 us to 300 us, and keeps VREF, IREF and the "
+     "supply current. The fall time runs from EN's fall until VREF passes 0.1 V, and the wake-up time from EN's rise "
+     f"until VREF stays within 1%. The waveform in doc/curves/ keeps about {ENABLE_POINTS} of the simulator's points.",
+     [("VREF fall to 0.1 V (us)", "enable_vref_fall_us", 1), ("Wake-up into 1% (us)", "enable_wake_us", 1)]),
 ]
 
 

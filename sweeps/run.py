@@ -43,6 +43,7 @@ RUNS = (
     Run("iref_temp", ("tt", "ss", "ff")),
     Run("psrr_curve", ("tt", "ss", "ff")),
     Run("startup", ("ss", "ff")),
+    Run("enable", ("tt",)),
     Run("vref", ("tt",), 300),
     Run("ratio", ("tt",), 300),
     Run("model", ("tt",)),

@@ -394,7 +394,7 @@ xload_dp DP DN {dp} VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10
 
 
 class Kit(unittest.TestCase):
-    CORE, AMPLIFIER, CONVERTER = (ROOT / "cells" / f"mysbend_{name}.spice" for name in ("core", "amplifier", "converter"))
+    CORE, AMPLIFIER, CONVERTER, STARTUP = (ROOT / "cells" / f"mysbend_{name}.spice" for name in ("core", "amplifier", "converter", "startup"))
 
     def amplifier(self, folder, dn="VSS", dp="VSS", resistors=""):
         path = Path(folder, "amplifier.spice")
@@ -437,11 +437,16 @@ class Kit(unittest.TestCase):
         print("\n  finding the load and the switches in the schematics", flush=True)
         with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
             netlist = Path(folder, "netlist.spice")
-            netlist.write_text(self.AMPLIFIER.read_text() + self.CONVERTER.read_text())
+            netlist.write_text(self.AMPLIFIER.read_text() + self.CONVERTER.read_text() + self.STARTUP.read_text())
             parts = noise_parts(netlist)
         self.assertEqual(parts.load[:2], ["xload_dn", "xload_dp"])
         self.assertEqual(len(parts.load), 20)
-        self.assertEqual(parts.switches, ["xi3_switch", "xrange_high_n", "xrange_high_p", "xrange_low_n", "xrange_low_p"])
+        self.assertEqual([name for name in parts.switches if name.startswith("xconverter.")],
+                         ["xconverter.xi3_switch", "xconverter.xrange_high_n", "xconverter.xrange_high_p", "xconverter.xrange_low_n",
+                          "xconverter.xrange_low_n_en", "xconverter.xrange_low_p", "xconverter.xrange_low_p_en", "xconverter.xready_b_n",
+                          "xconverter.xready_b_p", "xconverter.xunit1_off"])
+        self.assertIn("xstartup.xen_n", parts.switches)
+        self.assertIn("xstartup.xwait_n12", parts.switches)
 
     def test_noise_parts_of_an_extraction(self):
         # Renumbered devices, lower-case inner nets, a load finger with source and drain swapped
@@ -457,24 +462,35 @@ X7 zero VO VSS sky130_fd_pr__res_high_po_1p41 l=45.6
 C0 DP VSS 1f
 .ends
 """
-        converter = """.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN
-X0 range_low RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-X1 VDD RANGE range_low VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-X2 range_high range_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-X3 range_high range_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-X4 unit2_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-X5 i3_out RUN E3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+        converter = """.subckt mysbend_converter VDD VSS VREF RANGE IREF VP VP_DRIVE E3 RUN READY
+X0 range_low RANGE range_nand VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X1 range_nand READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X2 VDD RANGE range_low VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X3 range_low READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X4 range_high range_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X5 range_high range_low VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X6 ready_b READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X7 VDD READY ready_b VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+X8 unit2_gate range_low switched_bias VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+X9 i3_out RUN E3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+.ends
+"""
+        startup = """.subckt mysbend_startup VDD VSS EN VO VP G2 RUN READY
+X0 enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X1 VP EN kvp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X2 wait RUN wait_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+X3 kick VO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20
 .ends
 """
         with tempfile.TemporaryDirectory(prefix="model_kit_") as folder:
             netlist = Path(folder, "netlist.spice")
-            netlist.write_text(amplifier + converter)
+            netlist.write_text(amplifier + converter + startup)
             parts = noise_parts(netlist)
             self.assertEqual(parts.load, ["x0", "x1", "x2", "x3", "x4", "x5"])
-            self.assertEqual(parts.switches, ["x0", "x1", "x2", "x3", "x5"])
+            self.assertEqual(parts.switches, [f"xconverter.x{index}" for index in (0, 1, 2, 3, 4, 5, 6, 7, 9)] + ["xstartup.x0", "xstartup.x1", "xstartup.x2"])
 
             # One inverter device short, or no load at all, fails
-            netlist.write_text(amplifier + converter.replace("X3 range_high range_low VDD", "X3 range_high RUN VDD"))
+            netlist.write_text(amplifier + converter.replace("X5 range_high range_low VDD", "X5 range_high RUN VDD") + startup)
             with self.assertRaises(ModelError):
                 noise_parts(netlist)
             netlist.write_text(amplifier.replace(" DN sdp ", " VP sdp ").replace(" DN DP ", " VP DP ") + converter)

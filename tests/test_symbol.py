@@ -43,7 +43,7 @@ class Symbol(unittest.TestCase):
                  for x1, y1, x2, y2, name in re.findall(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", symbol)]
         labels = {(float(x), float(y)): name.replace("GND", "VSS") for x, y, name in
                   re.findall(r"(?m)^C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\w+)\}", (ROOT / "tests" / "cases" / "symbol_use.sch").read_text())}
-        self.assertEqual(len(boxes), 5)
+        self.assertEqual(len(boxes), 6)
         for name, x, y in boxes:
             self.assertEqual(labels.get((x, y)), name, f"pin {name} at ({x:g}, {y:g})")
 

@@ -17,9 +17,9 @@ vrange range_drive 0 dc 0 pulse(0 0 0 5n 5n 1 2)
 rrange range_drive RANGE 1k
 
 * Converter
-* I3 into a fixed emitter level, and RUN high as after start-up
+* I3 into a fixed emitter level, and RUN and READY high as after start-up
 ve3 E3 0 0.75
-xconverter VDD 0 VREF RANGE IREF VP VP E3 VDD mysbend_converter
+xconverter VDD 0 VREF RANGE IREF VP VP E3 VDD VDD mysbend_converter
 
 * Current-DAC input on IREF
 viref IREF iref_load 0

@@ -9,7 +9,7 @@ vsupply VDD 0 {vdd}
 vreference VREF 0 $reference
 vrange RANGE_IN 0 0
 rrange RANGE_IN RANGE 1k
-xconverter VDD 0 VREF RANGE IREF_OUT VP VP E3 VDD mysbend_converter
+xconverter VDD 0 VREF RANGE IREF_OUT VP VP E3 VDD VDD mysbend_converter
 viref IREF_OUT IREF 0
 xload VDD 0 VREF IREF bench_loads cload=10p
 

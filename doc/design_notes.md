@@ -265,6 +265,95 @@ Magic's rule that every p+ diffusion lies within 15 um of an n-tap contact (seve
 amplifier, 22 in the converter). Fix: fingers of 15 um, so the amplifier's tail, output-stage load
 and the converter's units are fingers of 15/6.
 
+## Power-down and wake-up on EN
+
+EN powers the IP down as the plan has it. VP is pulled to VDD, G2 to VSS and the kick node to VDD,
+and the two kicks are cut from VP and G2 by NMOS on EN. VO is also pulled to VSS, so VREF falls
+through R_F alone, in 7 to 9 us instead of the 24 to 39 us that the divider and the core took in
+a first scratch run. RUN is NOR(kick, ENB). IREF's output units wait for READY, which is RUN
+delayed by a starved NMOS chain (twelve 0.42/20 devices, gates on RUN) into a 3.2 pF MIM
+capacitor to VDD, 14 us to 25 us over the corners. The capacitor goes to VDD so that READY stays
+low through a supply ramp. All figures in this section are from scratch runs of the schematic,
+unless a signoff run is named.
+
+**Fast cascode switches spiked IREF at READY's edge.** With the minimum transmission gates of the
+first cut, IREF jumped to 45 uA for about 20 ns in the high range at tt (final 39.9 uA). An off
+unit's tap sits at VDD, and a cascode gate that falls in nanoseconds empties it into IREF. Fix: the
+pass device is a PMOS of 0.42/20, which brings the gate down over about 1 us. IREF then peaked
+0.4% above its final value at the wake-up.
+
+**Long switches spiked IREF as EN fell.** Variants were tried with EN low for 2 us, reading IREF's
+peak against its value before EN fell. Long NMOS and PMOS pass devices with a long pull-up read 55%
+over at ff and 103% at tt, because the NMOS's channel charge kicked the cascode gate down by 0.4 V
+as it opened. A PMOS pass device alone with a long pull-up read 181% at ss, where the pull-up's own
+gate edge coupled the cascode gate down by 0.2 V. A long PMOS in series with minimum switches read
+111% at ss and tt, because its inversion charge grows as the switch node rises. A PMOS pass device
+alone with a pull-up of 0.42/4 held every corner within 4% (EN pulse bench, schematic).
+
+**The PMOS pass device alone left IREF short at sf.** With its body on VDD, the pass device ends
+near its threshold at slow PMOS and -40 C, where switched_bias is only about 1.2 V, and unit gates
+settled so slowly that IREF was still 8.6% low 130 us after a 20 us pulse (3.5% with a 0.42/4 pass
+device). An NMOS pass device beside it settles the gate but spikes IREF as it opens (70% to 98% at
+tt, ss and sf), and slowing the NMOS's gate edge (RANGE and READY falling over 0.2 us) let the
+units run on into the next kick (21% at ff after a 0.2 us pulse). Fix: each PMOS pass device sits
+in its own n-well tied to its unit gate, so it has no body effect. IREF then settles within 0.01%
+and the EN pulse bench reads at most 6.2% over final (schematic, five corners). The EN pulse bench
+now compares IREF after the pulses with copies that never powered down, and prints no figure if
+they differ by more than 1%.
+
+**VP's pull-up spiked IREF through the units' taps.** A 4/0.5 pull-up lifted VP by 70 mV in 10 ns.
+The main devices run near the triode edge, so their gate-drain capacitance carried the taps up with
+VP, and the cascodes passed the charge on (32% over at ss). Fix: a 1/4 pull-up, which lifts VP over
+about 1 us.
+
+**The output enable: a delay, not a clamp.** The plan offers RUN delayed or a clamped kick depth.
+The delay was built because it leaves the start-up's kick, and with it the start-up row and the
+release margin, as they were. A clamp through a replica would set the kicked VP by the starved
+chain's current, which spreads by three over the corners, and was not tried. Three attempts were
+recorded against iref_overshoot, with the EN pulse bench at five corners:
+1. READY for the output units and I3, four chain devices and 1.8 pF (3 us at tt): 9.4% at fs on a
+   wake-up. I3 entering after the kick lifts VO, and VREF overshoots 9%.
+2. Eight chain devices (6.6 us at tt): 17.3% at fs. A later I3 step disturbs the core further.
+   Fix: I3 follows RUN again, as before this change (finding 20's reason for switching it still
+   holds), and only the output units wait for READY.
+3. Twelve chain devices and 1.8 pF: 8.5% at fs on a long power-down, but 10.3% at tt, 13.3% at ff
+   and 11.0% at fs after the 0.2 us pulse. VREF overshoots by about 6% for 10 us after a short
+   power-down, and READY came before it had settled. Fix: 3.2 pF, which gives 14 us to 25 us. The
+   bench then read 3.6% to 3.9% at every corner.
+
+**Leakage in power-down.** The first cut drew 4.7 nA at ff, 125 C in a DC run, three quarters of
+it in three minimum NMOS (the EN inverter, the VP kick's cut and the READY inverter in the
+converter) with VDD across them. Fix: length 1 um for those three, 1.4 nA. The transient figure
+still falls for about a millisecond after EN falls as floating nodes settle, so the power_down
+bench averages from 1.6 ms to 2.1 ms.
+
+**The G2 kick is weaker with its cut in series.** The release bench reads 20.4 uA at ff with G2 at
+0.7 V (23.7 uA at tt, 27.3 uA at ss), against 21 uA to 29 uA before. The release margin did not move.
+
+## DC supply rejection
+
+DC PSRR had fallen from 84.8 dB to 73.3 dB at tt (69.6 dB at sf) with the degenerated first
+stage. Over 2.7 V to 3.6 V VREF moved by -195 uV at tt, all of it the first stage's balance
+(4.5 mV) times the offset gain of about 17 from VREF. The output-stage load and the tail, both
+plain copies from VP, rose by 2.1% and 2.3%, and M6, which carries the load less the core's fixed
+current, by 4.6%. Scratch runs of the schematic at the five corners, with the aim of 80 dB at
+every corner:
+
+| Repair | DC PSRR tt / ss / ff / sf / fs (dB) | Note |
+|---|---|---|
+| none | 73.3 / 69.9 / 81.1 / 69.5 / 79.1 | |
+| load cascoded alone, gate on the converter's cascode bias | 68.9 / 67.2 / 69.6 / 66.9 / 69.3 | removes M6's part, which had cancelled part of the tail's |
+| tail cascoded alone | 76.8 / 79.0 / 72.2 / 78.9 / 72.5 | |
+| M6 made 20/2 | 76.1 / 71.5 / 94.2 / 71.1 / 89.8 | no single size tracks at every corner, and VREF moves by 4 mV |
+| both cascoded from the cascode bias | 129.4 / 109.1 / 110.2 / 105.8 / 110.4 | the cascodes come on 1.5 us after VP, VREF overshoots 8.5% at power-up and the kick re-arms |
+| both self-cascoded on VP, 180/1 and 900/1 | 87.7 / 82.2 / 104.7 / 80.2 / 103.9 | |
+| both self-cascoded on VP, 360/1 and 900/1 | 103.1 / 89.9 / 94.5 / 87.3 / 96.0 | built |
+
+A degenerated M6 (about 11 kohm) latched VO near VDD at four corners, as in finding 23. The built
+repair needs no new port, because both series devices take VP as their gate, and it starts with VP
+at power-up. It adds about 3.8 pF of gate to VP and lowered the supply current at tt from 58.8 uA to
+56.1 uA, because the load's lower device now sits at the triode edge.
+
 ## Seen, not yet mended
 
 - The start-up kick on VP is stronger than the converter's amplifier can oppose. As VO rises
