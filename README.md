@@ -3,7 +3,8 @@
 Mysbend is the reference and bias generator of a battery-powered 2.4 GHz low-energy radio on
 SKY130. It delivers VREF = 1.200 V to the radio's LDOs and ADC, and a reference current IREF of
 10 uA (RANGE low, sniff) or 40 uA (RANGE high, LNA and VCO current DACs running), from 2.7 V to
-3.6 V over -40 C to 125 C, untrimmed. The circuit is hand-written SPICE on the kit's 5 V MOS
+3.6 V over -40 C to 125 C, untrimmed. EN low powers the IP down to a few nA for the radio's deep
+sleep. The circuit is hand-written SPICE on the kit's 5 V MOS
 devices (nfet_g5v0d10v5, pfet_g5v0d10v5), the vertical pnp_05v5, res_high_po and the MIM
 capacitor cap_mim_m3_1.
 
@@ -14,7 +15,9 @@ capacitor cap_mim_m3_1.
   │ startup │────►│ amplifier     │────────►│ core       │──────►│ converter     │──► IREF
   │ senses  │ G2  │ two-stage     │◄────────│ 1:8 PNP,   │       │ folded OTA,   │
   │ VO,     │────►│ Miller, bias  │ TAIL,   │ resistors, │       │ R_U, cascoded │◄── RANGE
-  │ kicks   │     │ from VP       │ DP, DN  │ input pair │       │ 1 or 4 units  │
+  │ kicks;  │     │ from VP       │ DP, DN  │ input pair │       │ 1 or 4 units, │
+  │ EN in,  │     │               │         │            │       │ enabled by    │
+  │ READY   │     │               │         │            │       │ READY         │
   └─────────┘     └───────────────┘         └────────────┘       └──────┬────────┘
        ▲                  ▲                       │ VREF to the LDOs    │ VP (bias for all)
        └──────────────────┴───────────────────────┼─────────────────────┘
@@ -30,8 +33,8 @@ times its typical value over the kit's process sections. The second term holds n
 PNP, Q3 (two units on Q1's centroid, base on the shared base node), runs at I3, a whole unit
 current copied from VP, and two equal resistors R_NL join A and B to its emitter E3. I1 goes as
 T / R1 and I3 as 1 / R_U, with R1 and R_U of the same poly, so the last term is convex in T and
-free of the poly's spread. While the start-up kick acts, I3 is switched off through RUN, the
-start-up's inverted kick node.
+free of the poly's spread. While the start-up kick acts, I3 is switched off through RUN, which is
+high once the kick has let go and EN is high.
 
 With both terms the core's zero-TC top sits near the bandgap voltage, so the core hangs from the
 divider's tap. The amplifier drives VO at the top of R7, R_A and R_A' start at the tap, and VREF is
@@ -41,7 +44,14 @@ half a unit, because R_NL raises the gain from the amplifier's offset and noise 
 17. The converter forces VREF across R_U (about 120 kohm), so its unit current is VREF / R_U =
 10 uA, and every bias current of the IP is a copy of that unit from the gate line VP. The start-up
 pulls VP and G2 low until VO passes 0.75 V to 1.13 V (depending on corner and temperature), and
-then draws only its starved pull-up current.
+then draws only its starved pull-up current. IREF's output units are switched at their cascode
+gates by READY, which follows RUN after 14 us to 25 us, so that they never connect while VP still
+sits at its kicked level.
+
+EN low pulls VP to VDD, which turns every copy of the unit off, pulls G2 and VO to VSS, so VREF
+falls through R_F, and holds the kick node high with the kicks cut from VP and G2. When EN rises,
+the kick acts at once and the IP starts as it does from a supply ramp. RUN is NOR(kick, ENB), so a
+short EN pulse during a kick cannot release the kick early.
 
 Every block is drawn by a short klayout.db script in `layout/`, and `layout/mysbend.py` places the
 four blocks, joins them and writes the IP's GDS and its LEF abstract. The whole IP is 483.7 um by
@@ -56,6 +66,7 @@ its layout.
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | supply | ground and substrate |
+| EN | input | 1 runs, 0 powers down (VREF to VSS, IREF off, a few nA); CMOS levels VSS and VDD; tie to VDD for always on |
 | RANGE | input | 0 selects 10 uA, 1 selects 40 uA; CMOS levels VSS and VDD |
 | VREF | output | 1.200 V; drives MOS gates only, at most 10 nA and 1 pF to 10 pF |
 | IREF | output | sourced current into a node between 0.5 V and VDD - 1.2 V |
@@ -227,10 +238,11 @@ The datasheet, written as a user guide with its curves, is [doc/datasheet.md](do
 ## Getting started
 
 ```
-make gds      # draw every block and the top into build/layout/, with the LEF abstract
-make typ      # the whole circuit at tt in both ranges: VREF, IREF and the supply current
+make typ      # draw every block and the top, then run the whole circuit at tt in both ranges
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
+
+`make gds` alone draws every block and the top into build/layout/, with the LEF abstract.
 
 `make tc CORNER=ss` runs VREF over temperature at one corner. `make model CORNER=tt` fits the model
 at one corner and prints its error against the transistors at each temperature point.

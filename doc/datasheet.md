@@ -5,7 +5,7 @@ VREF is a curvature-compensated bandgap voltage of 1.200 V for the LDOs and the 
 sourced current of 10 uA with RANGE low (sniff) or 40 uA with RANGE high (LNA and VCO current
 DACs running). Both hold from 2.7 V to 3.6 V and from -40 C to 125 C without trim. The IP uses
 the kit's 5 V MOS devices, the vertical pnp_05v5, res_high_po and the MIM capacitor, and needs no
-clock and no enable.
+clock. EN powers it down for your radio's deep sleep.
 
 ## How it works
 
@@ -51,6 +51,7 @@ pull-up current of 0.1 uA to 0.3 uA.
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | supply | ground and substrate |
+| EN | input | CMOS levels VSS and VDD; 1 runs, 0 powers down; tie to VDD for always on |
 | RANGE | input | CMOS levels VSS and VDD; 0 selects 10 uA, 1 selects 40 uA |
 | VREF | output | 1.200 V; drive MOS gates only |
 | IREF | output | sourced current into a node between 0.5 V and VDD - 1.2 V |
@@ -167,6 +168,42 @@ overshoots for a few hundred ns. On the falling edge IREF comes in slightly late
 that integrates IREF sees at most 2.0 pC beyond the ideal step, which is 50 ns of the 40 uA range.
 VREF moves by a few mV for about 1 us at the fast corners, so an ADC conversion should not start
 within 2 us of a RANGE edge.
+
+## Power-down and wake-up
+
+EN low powers the IP down for your radio's deep sleep. VP is pulled to VDD, so every copy of the
+unit turns off, and G2 and VO are pulled to VSS, so VREF falls to VSS through the 3 us filter rather
+than floating. IREF stops. The start-up's kick node is held high with both kicks cut off, so the
+kick acts the moment EN rises again, and the wake-up is a start-up without the supply ramp. Drive
+EN with CMOS levels from the VDD domain, or tie it to VDD to keep the IP on.
+
+IREF's output units are enabled by READY, which follows the start-up's release signal RUN after
+14 us to 25 us and falls within a few tens of ns of EN or of a new kick. The units therefore stay
+off until VP and VREF have come back from the kick, and IREF rises to its value without following
+the kicked bias. The curvature current I3 follows RUN itself. Allow the wake-up time below before
+you use VREF or IREF.
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Supply current with EN low (nA) | at most 10 | 0.42 | 0.36 | 2.81 | 0.36 | 1.51 |
+| Wake-up, EN rising to VREF within 1% (us) | at most 60 | 23.5 | 26.2 | 19.0 | 27.3 | 23.1 |
+| Recovery after an EN pulse, VREF within 1% (us) | at most 60 | 22.2 | 25.9 | 20.7 | 21.0 | 28.6 |
+| IREF's peak above its final value (%) | at most 10 | 13.2 | 13.8 | 12.7 | 14.9 | 10.4 |
+
+The supply current in power-down is averaged from 1.6 ms to 2.1 ms after EN falls, at each corner's
+own temperature, and VREF is below 0.1 V within 50 us of EN falling (7 us to 9 us in the runs).
+The EN pulses are 50 ns long at the peak of a wake-up kick, and 0.2 us, 2 us and 20 us in
+operation, in both ranges. IREF's peak is taken over power-up, wake-up and those pulses. It misses
+its limit by a spike of about 20 ns, about 17 ns after EN falls, which the drawn wiring couples into
+IREF as the output units turn off. The spike carries about 20 fC, so a current DAC with 1 pF on its
+input sees about 20 mV for a few tens of ns. From EN's return after each pulse, IREF's peak is at
+most 3.4% above its final value (ff, high range), and through the power-up with EN tied high it is
+within 0.01%. The row stays open in `signoff/pending`.
+
+![EN falling and rising](enable.png)
+
+EN falling at 150 us and rising at 300 us at tt with RANGE high: EN and VREF, IREF, and the supply
+current on a logarithmic scale, floored at 0.1 nA for the plot.
 
 ## Noise
 

@@ -321,6 +321,18 @@ recorded against iref_overshoot, with the EN pulse bench at five corners:
    power-down, and READY came before it had settled. Fix: 3.2 pF, which gives 14 us to 25 us. The
    bench then read 3.6% to 3.9% at every corner.
 
+**Extraction adds a spike as EN falls, and iref_overshoot is missed.** With every block extracted
+the EN pulse bench reads 12.7% to 14.9% at the five corners (signoff run signoff/mysbend.toml and
+signoff/mysbend_skew.toml in the working checkout), against 4.9% to 6.2% on the schematic. The peak
+comes about 17 ns after EN falls and lasts about 20 ns. A run of the extracted IP at sf with EN
+falling showed RUN opening I3's switch, I3's output node rising by 2 V in about 15 ns, and unit
+1's tap rising by 7 mV with VP. The extracted converter couples 4.3 fF from I3's output node into
+IREF, and unit 1's tap has 19 fF to VP and 14 fF to the input unit's tap. A fourth attempt was run
+on the extracted netlists alone: without the 4.3 fF the peak fell from 13.2% to 7.2% at tt and from
+14.9% to 9.0% at sf, and with 0.5 pF on I3's output node and the pull-ups lengthened to 0.42/8 it
+read 7.9% at tt and 9.7% at sf. Neither was drawn. The row stays open with its best figure, 10.4%
+at fs, and after each pulse IREF peaks at most 3.4% above its final value (ff, high range).
+
 **Leakage in power-down.** The first cut drew 4.7 nA at ff, 125 C in a DC run, three quarters of
 it in three minimum NMOS (the EN inverter, the VP kick's cut and the READY inverter in the
 converter) with VDD across them. Fix: length 1 um for those three, 1.4 nA. The transient figure
