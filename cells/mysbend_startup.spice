@@ -50,7 +50,7 @@ xrun_p_en RUN enb run_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6
 * READY, RUN delayed until VP and VREF have come back from the kick
 * IREF's output units wait for READY, because at RUN's edge VP still sits near its kicked level and
 * VREF overshoots for about 10 us. The wait node is reset high at once when RUN falls, and discharged
-* by a starved NMOS chain into a MIM capacitor when RUN rises, 14 to 25 us over the corners.
+* by a starved NMOS chain into a MIM capacitor when RUN rises, 15 to 26 us over the corners.
 xwait_p wait RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ resets the capacitor within tens of ns
 xwait_n1 wait RUN wait1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ starved chain
 xwait_n2 wait1 RUN wait2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ starved chain

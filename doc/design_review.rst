@@ -279,7 +279,7 @@ junction (G below). Findings 24 and 25 are serious.
        units connected at RUN run 1.5 to several times their value.
      - Serious
      - The output units wait for READY, RUN delayed by a starved chain into a 3.2 pF MIM
-       capacitor (14 us to 25 us), reset at once when RUN falls. Their cascode switches are slow
+       capacitor (15 us to 26 us), reset at once when RUN falls. Their cascode switches are slow
        PMOS, each in its own well, so that neither edge spikes IREF. I3 stays on RUN, because a
        later I3 step lifted VREF by up to 9% (design notes).
      - Row iref_overshoot (both ranges, power-up, wake-up and the EN pulses, every corner) with
@@ -349,7 +349,8 @@ None fails a row.
      - ``doc/design_notes.md``, section "Every block drawn".
    * - L6
      - The routing channel and the white space round the start-up take about 39% of the IP's
-       area.
+       area (before the enable input).
      - Minor
-     - Left for the floor plan that the enable input will change.
+     - None. The enable input grew the amplifier, the start-up and the converter in height within
+       the same floor plan, 478.4 um by 338.7 um.
      - Row mysbend.area_um2 of ``signoff/mysbend_top.toml``.

@@ -272,7 +272,8 @@ and the two kicks are cut from VP and G2 by NMOS on EN. VO is also pulled to VSS
 through R_F alone, in 7 to 9 us instead of the 24 to 39 us that the divider and the core took in
 a first scratch run. RUN is NOR(kick, ENB). IREF's output units wait for READY, which is RUN
 delayed by a starved NMOS chain (twelve 0.42/20 devices, gates on RUN) into a 3.2 pF MIM
-capacitor to VDD, 14 us to 25 us over the corners. The capacitor goes to VDD so that READY stays
+capacitor to VDD, 15 us to 26 us over the corners (wake_up bench of the sign-off run at commit
+ea85405). The capacitor goes to VDD so that READY stays
 low through a supply ramp. All figures in this section are from scratch runs of the schematic,
 unless a signoff run is named.
 
@@ -318,8 +319,8 @@ recorded against iref_overshoot, with the EN pulse bench at five corners:
    holds), and only the output units wait for READY.
 3. Twelve chain devices and 1.8 pF: 8.5% at fs on a long power-down, but 10.3% at tt, 13.3% at ff
    and 11.0% at fs after the 0.2 us pulse. VREF overshoots by about 6% for 10 us after a short
-   power-down, and READY came before it had settled. Fix: 3.2 pF, which gives 14 us to 25 us. The
-   bench then read 3.6% to 3.9% at every corner.
+   power-down, and READY came before it had settled. Fix: 3.2 pF, which gives 14 us to 25 us on
+   the schematic. The bench then read 3.6% to 3.9% at every corner.
 
 **Extraction adds a spike as EN falls, and iref_overshoot is missed.** With every block extracted
 the EN pulse bench reads 12.7% to 14.9% at the five corners (signoff run signoff/mysbend.toml and
