@@ -283,7 +283,8 @@ junction (G below). Findings 24 and 25 are serious.
        PMOS, each in its own well, so that neither edge spikes IREF. I3 stays on RUN, because a
        later I3 step lifted VREF by up to 9% (design notes).
      - Row iref_overshoot (both ranges, power-up, wake-up and the EN pulses, every corner) with
-       the fault no_ready_delay; the wake_up bench prints VP and V(rtop)/VREF at RUN's edge.
+       the fault no_ready_delay, both open in ``signoff/pending``: the extracted IP misses the row
+       by a 20 ns spike as EN falls. The wake_up bench prints VP and V(rtop)/VREF at RUN's edge.
    * - 25
      - A kick node held at VSS in power-down reads as released the moment EN returns, so a short
        EN pulse during a kick would turn on I3 and the output units at the kicked VP.

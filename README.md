@@ -137,11 +137,13 @@ spread and the temperature coefficient of R_U.
 
 The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
 2.7 V and 125 C, ss at 125 C, ff at -40 C, tt at 2.7 V and 3.6 V) are run outside CI by
-`make crossings`, and their figures are in `doc/crossings.md`. That run covers the rows of the
-specification and the model's agreement, which the crossings now measure too, and every one is
-met there with every block extracted: the box coefficient reaches 15.7 ppm/C at ss with res low,
-the IREF error 21.3% there (limit 25%), and the start-up 49.0 us at ss, 125 C. The project's own rows (tc_corrected,
-vref_noise, kick_hold, vo_recovery, startup_offset) are not run at the crossings.
+`make crossings`, and their figures are in `doc/crossings.md`. That file comes from a run made for commit
+44f109f, before the enable input and the amplifier's self-cascodes, and was not run again for this
+circuit. In that run every row of the specification and the model's agreement was met with every
+block extracted: the box coefficient reached 15.7 ppm/C at ss with res low, the IREF error 21.3%
+there (limit 25%), and the start-up 49.0 us at ss, 125 C. The project's own rows (tc_corrected,
+vref_noise, kick_hold, vo_recovery, startup_offset and the rows of the enable input) are not run at
+the crossings.
 
 Open items, rows that are not met and parts that are not built yet are listed in
 `signoff/pending`, which `make check` prints. The design failures met on the way are in
