@@ -293,6 +293,12 @@ junction (G below). Findings 24 and 25 are serious.
        EN. RUN is NOR(kick, ENB), so it stays low until the detector pulls the kick node down.
      - Row en_pulse, with a 50 ns pulse at the peak of a wake-up kick and pulses of 0.2 us, 2 us
        and 20 us in operation, both ranges, every corner, logging RUN, IREF and I3.
+   * - 26
+     - Runs outside the project: IREF overshoots on RANGE edges, both outputs far on slow ramps
+       with EN high, and VREF after short EN pulses; the documents denied or omitted this.
+     - Minor
+     - README and datasheet now say so.
+     - None.
 
 Review of the drawn blocks
 --------------------------

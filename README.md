@@ -50,8 +50,8 @@ sits at its kicked level.
 
 EN low pulls VP to VDD, which turns every copy of the unit off, pulls G2 and VO to VSS, so VREF
 falls through R_F, and holds the kick node high with the kicks cut from VP and G2. When EN rises,
-the kick acts at once and the IP starts as it does from a supply ramp. RUN is NOR(kick, ENB), so a
-short EN pulse during a kick cannot release the kick early.
+the kick acts at once, and after a long power-down the IP starts as it does from a supply ramp.
+RUN is NOR(kick, ENB), so a short EN pulse during a kick cannot release the kick early.
 
 Every block is drawn by a short klayout.db script in `layout/`, and `layout/mysbend.py` places the
 four blocks, joins them and writes the IP's GDS and its LEF abstract. The whole IP is 478.4 um by
@@ -66,7 +66,7 @@ its layout.
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | supply | ground and substrate |
-| EN | input | 1 runs, 0 powers down (VREF to VSS, IREF off, a few nA); CMOS levels VSS and VDD; tie to VDD for always on |
+| EN | input | 1 runs, 0 powers down (VREF to VSS, IREF off, a few nA); CMOS levels VSS and VDD; tie to VDD for always on (for supply ramps slower than 10 us, see Power-down and wake-up in the datasheet) |
 | RANGE | input | 0 selects 10 uA, 1 selects 40 uA; CMOS levels VSS and VDD |
 | VREF | output | 1.200 V; drives MOS gates only, at most 10 nA and 1 pF to 10 pF |
 | IREF | output | sourced current into a node between 0.5 V and VDD - 1.2 V |
@@ -132,8 +132,8 @@ the fault stay open in `signoff/pending`, with the attempts in `doc/design_notes
 The whole bench also prints the disturbance of each RANGE edge. At tt, VREF moves by 1.0 mV on the
 rising edge and 1.7 mV on the falling edge, VP by 7 mV and 13 mV, and IREF settles within 1% in
 0.75 us and 0.66 us. The slow cascode switches bring the three units in over about a microsecond,
-so IREF delivers 7.0 pC less than an ideal step on the rising edge and never overshoots. The IREF error at the other corners is almost all the poly sheet
-spread and the temperature coefficient of R_U.
+so IREF delivers 7.0 pC less than an ideal step on the rising edge. The IREF error at the other
+corners is almost all the poly sheet spread and the temperature coefficient of R_U.
 
 The crossings that the specification's ranges allow (ss with res low, ff with res high, ff at
 2.7 V and 125 C, ss at 125 C, ff at -40 C, tt at 2.7 V and 3.6 V) are run outside CI by

@@ -51,7 +51,7 @@ pull-up current of 0.1 uA to 0.3 uA.
 |---|---|---|
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | supply | ground and substrate |
-| EN | input | CMOS levels VSS and VDD; 1 runs, 0 powers down; tie to VDD for always on |
+| EN | input | CMOS levels VSS and VDD; 1 runs, 0 powers down; tie to VDD for always on (for supply ramps slower than 10 us, see Power-down and wake-up) |
 | RANGE | input | CMOS levels VSS and VDD; 0 selects 10 uA, 1 selects 40 uA |
 | VREF | output | 1.200 V; drive MOS gates only |
 | IREF | output | sourced current into a node between 0.5 V and VDD - 1.2 V |
@@ -155,11 +155,11 @@ Output noise density of VREF from ngspice's `.noise` at tt.
 
 A RANGE edge switches the cascode gates of three of the four output units, so IREF steps between
 10 uA and 40 uA while VP moves by 2 mV to 18 mV and VREF by a few mV at most. The cascode switches
-are slow on purpose, so the three units come in over about a microsecond rather than as a step
-with a spike. The table gives the charge that IREF delivers beyond an ideal step to its final value
-(negative where IREF comes in late) and the time until IREF stays within 1% of its final value. It
-comes from the whole bench of `signoff run signoff/mysbend.toml` and `signoff/mysbend_skew.toml` at
-commit ea85405, in which RANGE is driven through 1 kohm with 5 ns edges.
+are slow on purpose, so the three units come in over about a microsecond. The table gives the charge
+that IREF delivers beyond an ideal step to its final value (negative where IREF comes in late) and
+the time until IREF stays within 1% of its final value. It comes from the whole bench of
+`signoff run signoff/mysbend.toml` and `signoff/mysbend_skew.toml` at commit ea85405, in which RANGE
+is driven through 1 kohm with 5 ns edges.
 
 | Corner | Rising edge charge (pC) | Rising edge settling (us) | Falling edge charge (pC) | Falling edge settling (us) | VREF disturbance, rise and fall (mV) |
 |---|---|---|---|---|---|
@@ -169,18 +169,20 @@ commit ea85405, in which RANGE is driven through 1 kohm with 5 ns edges.
 | sf | -22.0 | 2.46 | -0.77 | 1.93 | 0.5 and 1.1 |
 | fs | -6.0 | 0.98 | -0.39 | 0.92 | 1.9 and 3.5 |
 
-IREF never overshoots on a RANGE edge. At slow PMOS and -40 C the three units take up to 2.5 us to
-come in, which a current DAC sees as at most 22 pC less than an ideal step. VREF moves by a few mV
-for about 1 us at the fast corners, so an ADC conversion should not start within 2 us of a RANGE
-edge, and IREF should be given 3 us before a measurement that needs it within 1%.
+IREF overshoots its final value after a rising edge at the fast corners, and dips below it after a
+falling edge at every corner, before it settles within the times in the table. At slow PMOS and
+-40 C the three units take up to 2.5 us to come in, which a current DAC sees as at most 22 pC less
+than an ideal step. VREF moves by a few mV for about 1 us at the fast corners, so an ADC conversion
+should not start within 2 us of a RANGE edge, and IREF should be given 3 us before a measurement
+that needs it within 1%.
 
 ## Power-down and wake-up
 
 EN low powers the IP down for your radio's deep sleep. VP is pulled to VDD, so every copy of the
 unit turns off, and G2 and VO are pulled to VSS, so VREF falls to VSS through the 3 us filter rather
 than floating. IREF stops. The start-up's kick node is held high with both kicks cut off, so the
-kick acts the moment EN rises again, and the wake-up is a start-up without the supply ramp. Drive
-EN with CMOS levels from the VDD domain, or tie it to VDD to keep the IP on.
+kick acts the moment EN rises again, and after a long power-down the wake-up is a start-up without
+the supply ramp. Drive EN with CMOS levels from the VDD domain, or tie it to VDD to keep the IP on.
 
 IREF's output units are enabled by READY, which follows the start-up's release signal RUN after
 15 us to 26 us and falls within a few tens of ns of EN or of a new kick. The units therefore stay
@@ -196,14 +198,19 @@ you use VREF or IREF.
 | IREF's peak above its final value (%) | at most 10 | 13.2 | 13.8 | 12.7 | 14.9 | 10.4 |
 
 The supply current in power-down is averaged from 1.6 ms to 2.1 ms after EN falls, at each corner's
-own temperature, and VREF is below 0.1 V within 50 us of EN falling (7 us to 9 us in the runs).
-The EN pulses are 50 ns long at the peak of a wake-up kick, and 0.2 us, 2 us and 20 us in
-operation, in both ranges. IREF's peak is taken over power-up, wake-up and those pulses. It misses
-its limit by a spike of about 20 ns, about 17 ns after EN falls, which the drawn wiring couples into
-IREF as the output units turn off. The spike carries about 20 fC, so a current DAC with 1 pF on its
-input sees about 20 mV for a few tens of ns. From EN's return after each pulse, IREF's peak is at
-most 3.4% above its final value (ff, high range), and through the power-up with EN tied high it is
-within 0.01%. The row stays open in `signoff/pending`.
+own temperature, and VREF is below 0.1 V within 50 us of EN falling (7 us to 9 us in the runs). The
+EN pulses are 50 ns long at the peak of a wake-up kick, and 0.2 us, 2 us and 20 us in operation, in
+both ranges. After a short EN pulse in operation, VREF rises well above its final value before it
+recovers, as it does after a 0.2 us pulse, so loads that follow VREF see that overshoot. A wake-up
+after a long power-down does not overshoot. IREF's peak is taken over power-up, wake-up and those
+pulses. It misses its limit by a spike of about 20 ns, about 17 ns after EN falls, which the drawn
+wiring couples into IREF as the output units turn off. The spike carries about 20 fC, so a current
+DAC with 1 pF on its input sees about 20 mV for a few tens of ns. From EN's return after each pulse,
+IREF's peak is at most 3.4% above its final value (ff, high range), and through a power-up on a
+10 us supply ramp with EN tied high it is within 0.01%. On slower supply ramps with EN tied high,
+VREF and IREF rise far above their final values while VDD is below 2.7 V, as they do on a 1 ms ramp,
+so hold EN low until VDD has reached 2.7 V if the LDOs or current DACs are powered meanwhile. The
+row stays open in `signoff/pending`.
 
 ![EN falling and rising](enable.png)
 
@@ -338,4 +345,6 @@ resistance extraction fails on the core's PNP array.
 - Every figure is untrimmed. The trim pins and their procedure are not part of this release.
 
 The rows and items that are still open are listed in `signoff/pending`, which `make check`
-prints. At this release it holds the kick's IREF overshoot on power-up.
+prints. At this release it holds IREF's peak after EN falls (row iref_overshoot), the fault that
+leaves out READY's wait capacitor, and the kick's IREF overdrive, which leaves the list with that
+row.
