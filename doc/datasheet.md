@@ -206,11 +206,12 @@ after a long power-down does not overshoot. IREF's peak is taken over power-up, 
 pulses. It misses its limit by a spike of about 20 ns, about 17 ns after EN falls, which the drawn
 wiring couples into IREF as the output units turn off. The spike carries about 20 fC, so a current
 DAC with 1 pF on its input sees about 20 mV for a few tens of ns. From EN's return after each pulse,
-IREF's peak is at most 3.4% above its final value (ff, high range), and through a power-up on a
-10 us supply ramp with EN tied high it is within 0.01%. On slower supply ramps with EN tied high,
-VREF and IREF rise far above their final values while VDD is below 2.7 V, as they do on a 1 ms ramp,
-so hold EN low until VDD has reached 2.7 V if the LDOs or current DACs are powered meanwhile. The
-row stays open in `signoff/pending`.
+IREF's peak is at most 3.4% above its final value (ff, high range). Through a power-up on a 10 us
+supply ramp with EN tied high it is within 0.01% at tt, ss and sf, and at most 1.1% at ff and 2.6%
+at fs, both in the high range (bench en_pulse of the CI run of commit 56239f3, whose circuit is that
+of ea85405). On slower supply ramps with EN tied high, VREF and IREF rise far above their final
+values while VDD is below 2.7 V, as they do on a 1 ms ramp, so hold EN low until VDD has reached
+2.7 V if the LDOs or current DACs are powered meanwhile. The row stays open in `signoff/pending`.
 
 ![EN falling and rising](enable.png)
 
